@@ -1,0 +1,37 @@
+# RASLO build, simulation and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/raslo.toml
+export TMPDIR := /tmp
+
+.PHONY: all logic nodeset sim test check clean
+
+all: logic nodeset
+
+# trim decoder, from RTL to a transistor-level subcircuit of the kit's cells
+logic: build/trim_decoder/trim_decoder.sp
+
+build/trim_decoder/trim_decoder.sp: rtl/trim_decoder.sv scripts/synth_trim_decoder.ys scripts/trim_netlist.py
+	mkdir -p build/trim_decoder
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/trim_decoder/
+	yosys -q -s scripts/synth_trim_decoder.ys -l build/trim_decoder/yosys.log
+	$(PYTHON) scripts/trim_netlist.py build/trim_decoder/trim_decoder.json $@
+
+# every net of the running regulator, the starting point of each operating point
+nodeset: build/nodeset/regulating.sp
+
+build/nodeset/regulating.sp: scripts/regulating_nodeset.py ip/raslo.sp $(wildcard ip/*.sp) benches/frame.sp benches/vco_model.sp build/trim_decoder/trim_decoder.sp
+	PYTHONPATH=. $(PYTHON) scripts/regulating_nodeset.py $@
+
+sim: all
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec

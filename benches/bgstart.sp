@@ -1,0 +1,40 @@
+RASLO VIN ramps with EN high, and VIN with VDDD absent
+.include ../ip/raslo.sp
+.include vco_model.sp
+.include frame.sp
+.param iload=0.1m tramp=10u logic=1
+
+* supplies
+Vsup vsup 0 pwl(0 0 {tramp} {vdd})
+Rsup vsup vin 0.5
+Vlogic vlogic 0 {vddd*logic}
+Rlogic vlogic vddd 10
+Ven pinen 0 {vddd*logic}
+Ren pinen en 1k
+
+.control
+save v(vout) v(xdut.vtap) i(vsup)
+
+* 10 us ramp
+tran 0.1u 400u 0 1u
+meas tran vtap_v find v(xdut.vtap) at=400u
+meas tran vout_peak_v max v(vout)
+
+* 1 ms ramp
+alterparam tramp=1m
+reset
+tran 0.1u 1.4m 0 1u
+meas tran vtap_v find v(xdut.vtap) at=1.4m
+meas tran vout_peak_v max v(vout)
+
+* VDDD absent
+alterparam tramp=10u
+alterparam logic=0
+reset
+tran 0.1u 200u 0 1u
+meas tran vout_no_logic_v max v(vout)
+meas tran isup_no_logic avg i(vsup) from=150u to=200u
+let iq_no_logic_ua = -isup_no_logic * 1e6
+print iq_no_logic_ua
+.endc
+.end

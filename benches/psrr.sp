@@ -1,0 +1,38 @@
+RASLO supply rejection at 10 mA
+.include ../ip/raslo.sp
+.include vco_model.sp
+.include frame.sp
+
+* supplies
+Vsup vsup 0 dc {vdd} ac 1
+Rsup vsup vin 0.5
+Vlogic vlogic 0 dc {vddd} ac 0
+Rlogic vlogic vddd 10
+Ven pinen 0 {vddd}
+Ren pinen en 1k
+
+* running state
+* The enable latch is bistable in DC, so every net starts from the running state.
+.include ../build/nodeset/regulating.sp
+
+.control
+save v(vout) v(xdut.vreff) v(xdut.vtap)
+op
+let vtap_v = v(xdut.vtap)
+print vtap_v
+ac dec 20 10k 2meg
+meas ac gain_100k find vdb(vout) at=100k
+meas ac gain_1m find vdb(vout) at=1meg
+meas ac reff_100k find vdb(xdut.vreff) at=100k
+let psrr_100k_db = -gain_100k
+let psrr_1m_db = -gain_1m
+let vreff_rejection_100k_db = -reff_100k
+print psrr_100k_db psrr_1m_db vreff_rejection_100k_db
+alter vsup acmag=0
+alter vlogic acmag=1
+ac dec 20 10k 2meg
+meas ac logic_100k find vdb(vout) at=100k
+let vddd_rejection_100k_db = -logic_100k
+print vddd_rejection_100k_db
+.endc
+.end

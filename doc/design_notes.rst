@@ -1,0 +1,147 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix.
+Figures name the deck and corner that showed them.
+
+Bandgap
+-------
+
+The flat-slope output of npn13G2 is near 1.04 V, not 1.2 V
+  With Vbe at 0.65 V and 4.5 uA a branch, the output whose temperature
+  slope is zero at 27 C sits at 1.043 V for this kit's npn13G2. We set
+  R1/R3 = 7.15 for that slope and take 0.575 of VBG as the tap, so VTAP is
+  still 0.600 V. The tap moves 0.7 mV from -40 to 85 C at tt (bandgap
+  testbench of the core and amplifier alone, five temperatures).
+
+Amplifier offset of 1.4 mV sigma
+  The first NMOS mirror loads were 2 um by 8 um, with too much gm and too
+  little area, and gave about 1.3% of VBG. Loads of 8 um by 40 um and an
+  800 um2 input pair bring it to 0.205 mV sigma (30 seeds of the MOS
+  mismatch models alone, loop closed, tt).
+
+Input pair out of saturation at 85 C
+  With the wells on the common source and VA at only 0.56 V at 85 C, the
+  pair had 0.13 V across it and VTAP moved 1.2% over VIN. The bandgap
+  amplifier's wells now sit on VIN, which lifts the tail. This pair does
+  not face VREFF, so the PSRR rule of the error amplifier does not apply.
+
+Bandgap loop at 39.5 degrees at ss_cold
+  Loads of 8 um by 80 um put a mirror pole near 300 kHz. Halving their
+  length and 5 pF on the first stage give 67 degrees or more at every
+  corner (bgloop).
+
+False operating point at VBG = 0.69 V
+  In one mismatch seed the first start-up detector, a 4 um by 2 um NMOS,
+  released at 0.61 V, below the level where both npn sides conduct. The
+  start-up is now an NMOS from the mirror gate line to VBG with its gate
+  two Vgs up, so it feeds VBG until about 0.8 V at every corner and fades
+  out smoothly.
+
+Operating point failed in 4 of 30 supply and corner cases
+  The sharp on and off of the first start-up switch defeated gmin and
+  source stepping, and the transient fallback left VTAP near 0.48 V. The
+  smooth start-up above converged in 30 of 30 cases.
+
+Transient stalled in the npn at zero current
+  Whole-regulator start-up runs stopped with "timestep too small" in an
+  npn13G2 while the bandgap restarted after a disable. Self-heating is now
+  off on every npn (under 1 uW a unit, a few mK), and the transient's
+  current tolerance is 100 pA (abstol) in place of 1 pA. With gear
+  integration and the default tolerance the run still stalled at the same
+  point.
+
+Untrimmed spread above its budget
+  The 8 against 64 pair gives 0.87% sigma from the npn alone over 30 seeds,
+  not the 0.7% of the plan, and VTAP spreads by 0.90% sigma in all (30
+  seeds with every mismatch model, tt). The worst seed is 2.7% low, still
+  inside the trim range. A 16 against 128 pair would bring the npn part
+  to about 0.55%. The trim rows show whether the trim still recovers every
+  sample.
+
+Filter, error amplifier and pass device
+---------------------------------------
+
+Junction areas given in square microns read as square metres
+  Areas written as 0.34u are 0.34e-6 m2 to ngspice, so the filter showed
+  355 pF and 632 pA of leakage. Areas are now given with the p suffix
+  (0.34p is 0.34 um2).
+
+The hv NMOS gate at 0.6 V is not in depletion
+  It sits near threshold and gives 3.1 fF/um2 at tt (1.8 at ss_cold, 3.6
+  at ff_hot), not the 1.0 to 1.5 fF/um2 of the plan. The stacked filter
+  needs about 22,000 um2, and its pole moves from 480 Hz (ss_cold) to
+  730 Hz (ff_hot).
+
+Loop unstable at no load
+  With 20 pF of cascode compensation and no bleed, two poles near 3 MHz
+  left -16 degrees of phase margin at no load. The compensation is now
+  40 pF, and output_cap carries a 25 uA bleed.
+
+Compensation path rang at light load
+  VGATE, the pass device, VOUT, the compensation capacitor and the folding
+  node form a loop that left only 2 to 4 dB of gain margin at light load.
+  The cascode runs 5 to 10 uA at W/L = 40, and 2.2 kOhm in series with
+  5.4 pF from VGATE to VIN damps it. The gain margin is now 9.8 dB or more.
+
+Cascode bias noise reached the output
+  Noise on the cascode gate bias moves the folding node, which drives VOUT
+  through the compensation capacitor. The bias made 65% of the output noise
+  (43 uVrms). Each NMOS bias line now has 1 MOhm of rhigh and about 9 pF of
+  MOS capacitance, and the amplifier with its filter gives 27 uVrms.
+
+Folding nodes near triode
+  A 39 kOhm bias resistor left the folding nodes at 0.34 V. At 150 kOhm
+  they sit at 0.40 to 0.49 V.
+
+Operating points of the whole regulator
+---------------------------------------
+
+Metastable enable latch in DC
+  The enable latch makes the regulator bistable in DC. From partial
+  nodesets, gmin stepping found the latch's metastable point, with VREFF at
+  the 29 mV trip of the sense comparator and VOUT at zero (loopgain at no
+  load, tt). Source stepping and ngspice's transient operating point did
+  not converge either. The build now solves one operating point at tt with
+  the latch held set by a bench source, and writes every net's voltage as a
+  nodeset (scripts/regulating_nodeset.py). Every operating-point testbench
+  starts from it, and at all five corners the solution lands in the
+  running state.
+
+Feedback ladder, decoder and enable
+-----------------------------------
+
+Sense comparator tripped at 86 to 90 mV
+  The VREFF sense pair was loaded by an NMOS mirror whose diode sat at
+  0.64 V, which left the ground-side PMOS about 15 mV of drain-source
+  voltage, so it ran in triode and the trip moved far above 30 mV. The
+  ground-side drain now goes straight to VSS, and the sense side is
+  compared against an NMOS sink that carries half the tail current. The
+  static trip is now 28.8 mV at tt (DC sweep of the comparator alone).
+
+EN_HV followed a fast VIN ramp with VDDD absent
+  With VDDD at 0 V and a 10 us VIN ramp, en_hv rose to 0.91 V, because
+  the weak 40 um long pull-up could not follow the ramp. A 16 um2 hv PMOS
+  capacitor from the pull-up node to VIN now holds the node with VIN.
+  It costs 0.1 to 0.3 us of disable delay.
+
+Longer ladder switches leaked more
+  The plan asked for a channel longer than the minimum to cut the leakage
+  of the open switches at ff_hot. On this kit the lv NMOS shows a strong
+  reverse short-channel effect, and the off current at ff_hot rises from
+  0.84 nA/um at L = 0.13 um to 9.4 nA/um at L = 1 um. We kept
+  L = 0.13 um. The leakage still moves VOUT by 0.10% at code 0 and
+  0.018% at code 8 at ff_hot, above the plan's 0.05% target at codes 0
+  to 4. The trim procedure reads VOUT at the part's own code, so this
+  stays inside the accuracy budget, but the target itself is not met.
+
+Ladder ratio moved with the resistor corner
+  With 4 um wide steps the contacts made up 17 Ohm of each 96 Ohm step,
+  and contact resistance does not follow the rppd sheet corner or
+  temperature, so code 0 moved by 2.2 mV across corners. The steps are
+  now 16 um wide (4 Ohm of contact), which leaves 0.55 mV.
+
+Yosys found undriven nets after mapping
+  ``check -assert`` failed because the kit cells were unknown to Yosys
+  after ABC mapping. The script now reads the Liberty file with
+  ``read_liberty -lib`` first.

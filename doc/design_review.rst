@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was broken on paper before any circuit was drawn, and a second reading
+of the plan and the specification added two start-up cases. Each row gives the
+failing case, how bad it is, what we changed, and the run that now covers it.
+Figures of these runs are in the README, each with its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - EN is taken low and high again 100 us later at 10 mA. The filter
+       still holds about 0.45 V while VOUT has fallen to zero, so the error
+       amplifier drives VGATE to its floor and VOUT runs up towards VIN.
+     - serious
+     - VREFF is held at VSS and VGATE at VIN while ON is low, and ON is
+       EN_HV and READY, so every start is a soft start.
+     - startup bench, second enable 100 us after a disable at 0.1 and
+       10 mA, row startup_overshoot.
+   * - R2
+     - VIN ramps with EN high. The pass device conducts from about 0.6 V of
+       VIN while the bandgap amplifier works only above about 1.7 V, so
+       VGATE is undriven for much of a 1 ms ramp and is pulled low by charge
+       sharing on a 10 us ramp.
+     - serious
+     - The same hold on VGATE and VREFF until READY. The level shifter gives
+       EN_HV low whenever VDDD is absent.
+     - bgstart bench with 10 us and 1 ms ramps, row ramp_overshoot, and
+       its run with VDDD at 0 V (rows no_logic_output and no_logic_current).
+   * - R3
+     - 30 mismatch samples at tt with a 1:8 npn pair. The kit gives each
+       npn13G2 instance its own 10% area sigma, and the bandgap multiplies
+       the delta-Vbe error by about 9, so the untrimmed spread is near 2%
+       sigma and several samples fall outside the trim range.
+     - serious
+     - 8 unit npn instances against 64, each a separate instance, and an
+       amplifier input pair of at least 400 um2 a device.
+     - trim bench over 30 seeds, rows trimmed_output and untrimmed_spread
+       (vtap_v is printed for every sample).
+   * - R4
+     - Capacitance from a node that follows VIN onto the 100 pF VREFF node
+       reaches VOUT as 2 Cp/Cf. A large input pair with its wells on VIN
+       fails 25 dB of PSRR at 100 kHz.
+     - moderate
+     - Input-pair wells on their common source, no VIN wiring near VREFF.
+     - psrr bench, VREFF rejection printed at every corner.
+   * - R5
+     - Ripple on VDDD moves the ladder switch resistance and so VOUT, about
+       50 uV per Ohm. A 48 Ohm switch lets 20 mVrms of ripple add tens of
+       uVrms of output noise.
+     - moderate
+     - Switches under 5 Ohm at ss_hot with VDDD at 1.08 V.
+     - psrr bench, VDDD rejection at 100 kHz.
+   * - R6
+     - The first block diagram put VREFF on the amplifier input that raises
+       VGATE, which latches VOUT near VIN.
+     - moderate
+     - VFB takes the input that raises VGATE.
+     - startup bench (vout_v) and the loopgain operating point.
+   * - R7
+     - A fast load release from 10 to 0.1 mA lands about 124 pC on 210 pF
+       before VGATE can rise, and VOUT peaks far above 1.26 V.
+     - moderate
+     - The datasheet will give the slowest VCO current ramp that keeps VOUT
+       under 1.26 V.
+     - not built yet: the load-step bench is on the pending list.
+   * - R8
+     - With no load only the divider current flows, the output pole falls
+       to about 1 MHz and the phase margin drops to 45 degrees or less.
+     - moderate
+     - A bleed current at the output, or a lower unity-gain frequency.
+     - loopgain bench at iload = 0, row phase_margin_no_load.
+   * - R9
+     - Readings taken from long transients would cost about 10 CPU hours.
+     - moderate
+     - Static readings from .op with the trim code changed inside one run.
+       Transients only for start-up, quiescent current and bandgap start.
+     - the CI time of a whole sign-off run, given in the README.
+   * - R10
+     - A linear 0.4% a step ladder is 2.3 mV off at code 0.
+     - minor
+     - The trim procedure uses the exact ladder ratio with the switch
+       resistance.
+     - trim tests at codes 0 and 15; the model bench is not built yet.
+   * - R11
+     - The noise budget left out the rhigh's own thermal noise and the
+       rppd flicker noise of the divider.
+     - minor
+     - Both are in the budget, and the divider legs are at least 1 um wide.
+     - noise bench at every corner.
+   * - S1
+     - EN is low for only 0.5 us. VOUT collapses but VREFF barely moves
+       through a weak hold-down, IBIAS has not decayed, and ON returns at
+       once, so the amplifier again sees a large error and slams VGATE low.
+       A brief loss of VIN is similar. A bench that waits 100 us before the
+       second enable cannot see it.
+     - serious
+     - Once ON falls it is latched low until VREFF is sensed below about
+       30 mV.
+     - startup bench with second enables after 0.3, 1, 3, 10 and 100 us
+       and a short VIN interruption, row startup_overshoot.
+   * - S2
+     - The bandgap start-up stops injecting while the tap resistors still
+       carry current but neither npn conducts. The amplifier inputs are
+       then equal but for its offset, and with the wrong polarity VBG is
+       held down and READY never rises.
+     - serious
+     - The start-up keeps injecting until npn current is detected.
+     - bgoffset bench with a 3-sigma amplifier offset of both polarities
+       at every corner, rows bandgap_offset_high and bandgap_offset_low.

@@ -1,0 +1,68 @@
+* Enable level shifter and ON gate
+.subckt enable_shifter vin vddd vss en ready vreff ibias_aux en_hv on onb
+
+* enable input
+* A ratioed stage instead of a cross-coupled shifter. With EN low or VDDD gone
+* the pull-up alone sets the state, so en_hv falls without any VDDD-side signal.
+XMpull enb_raw en vin vin sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 40 to 260 nA with EN high, 0.35 uA or more with EN low
+XMen enb_raw en en_mid vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ overrides the pull-up 100x at EN = 1.08 V
+XMvddd en_mid vddd vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ no enable without VDDD
+* Coupling to VIN keeps en_hv low while VIN ramps faster than the weak pull-up.
+XMramp vin enb_raw vin vin sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ delays the disable by 0.1 to 0.3 us
+
+* enable buffers
+XMenp enh enb_raw vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMenn enh enb_raw vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+XMenbp enb enh vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMenbn enb enh vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+XMoutp en_hv enb vin vin sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the bandgap enables
+XMoutn en_hv enb vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the bandgap enables
+
+* bias from the bandgap amplifier
+XMbias ibias_aux ibias_aux vin vin sg13_hv_pmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 1 uA diode, ten unit fingers
+XMbiasoff ibias_aux enh vin vin sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirrors fully off while disabled
+XMtail common ibias_aux vin vin sg13_hv_pmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 0.2 uA, two units
+XMref sink ibias_aux vin vin sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.1 uA, one unit
+XMload2 detect ibias_aux vin vin sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.1 uA, one unit
+
+* VREFF comparator
+* The pair runs in weak inversion with a 2:1 width ratio and the sense side
+* is compared with half the tail current, so it trips at n VT ln 2 (about
+* 30 mV) with no reference. The ground side drains straight to VSS, because an
+* NMOS diode there would leave the pair no headroom. Wells sit on the common
+* source to keep VIN off VREFF.
+XMsense out vreff common common sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 2 units, weak inversion
+XMground vss vss common common sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 1 unit
+XMsinkd sink sink vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
+XMsink out sink vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the tail current
+XMoutclr out enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reads "above" while disabled
+XMgain detect out vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sinks several times the 0.1 uA load
+XMdetset detect enh vin vin sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reads "above" while disabled
+
+* discharged flag (high when VREFF is below the trip)
+XMflagp low detect vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMflagn low detect vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+
+* reset = not (en_hv and ready)
+XMrstp1 reset enh vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMrstp2 reset ready vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMrstn1 reset enh reset_mid vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
+XMrstn2 reset_mid ready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
+
+* reset-dominant latch, set once VREFF is discharged
+XMqp1 q_mid reset vin vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
+XMqp2 q qb q_mid vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
+XMqn1 q reset vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+XMqn2 q qb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+XMqbp1 qb_mid low vin vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
+XMqbp2 qb q qb_mid vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
+XMqbn1 qb low vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+XMqbn2 qb q vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+
+* output drivers
+XMonbp onb q vin vin sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the VREFF hold-down gate
+XMonbn onb q vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the VREFF hold-down gate
+XMonp on onb vin vin sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the VGATE pull-up gate
+XMonn on onb vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the VGATE pull-up gate
+
+.ends enable_shifter

@@ -1,0 +1,57 @@
+* Error amplifier, folded cascode
+
+.subckt error_amp vin vss vfb vreff vgate vout ibias
+
+* Bias from the bandgap current
+XMB ibias ibias vin vin sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=24u pd=24u $ 5 uA diode, unit of the PMOS mirrors
+XMT tail ibias vin vin sg13_hv_pmos w=80u l=4u ng=8 as=24p ad=24p ps=88u pd=88u $ 20 uA tail, four units
+XMN vcn_raw ibias vin vin sg13_hv_pmos w=5u l=4u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ 1.25 uA for the NMOS bias, quarter unit
+
+* NMOS bias, cascode gate above the sink gate
+XRB vcn_raw nbias_raw vss rppd w=0.5u l=300u $ 150 kOhm keeps the sinks about 0.1 V into saturation
+XMNB nbias_raw nbias_raw vss vss sg13_hv_nmos w=2.5u l=16u ng=1 as=0.75p ad=0.75p ps=6u pd=6u $ 1.25 uA, sink density
+
+* Bias filters
+* The folding node follows the cascode gate and drives VOUT through Cc, so both NMOS gate lines are filtered near 15 kHz.
+XRF1 vcn_raw vcn_mid vss rhigh w=1u l=350u $ 500 kOhm
+XRF2 vcn_mid vcn vss rhigh w=1u l=350u $ 500 kOhm
+XRF3 nbias_raw nbias_mid vss rhigh w=1u l=350u $ 500 kOhm
+XRF4 nbias_mid nbias vss rhigh w=1u l=350u $ 500 kOhm
+XMC1 vss vcn vss vss sg13_hv_nmos w=100u l=10u ng=10 as=20p ad=20p ps=220u pd=220u $ about 4.5 pF of gate in inversion
+XMC2 vss vcn vss vss sg13_hv_nmos w=100u l=10u ng=10 as=20p ad=20p ps=220u pd=220u $ about 4.5 pF of gate in inversion
+XMC3 vss nbias vss vss sg13_hv_nmos w=100u l=10u ng=10 as=20p ad=20p ps=220u pd=220u $ about 4.5 pF of gate in inversion
+XMC4 vss nbias vss vss sg13_hv_nmos w=100u l=10u ng=10 as=20p ad=20p ps=220u pd=220u $ about 4.5 pF of gate in inversion
+
+* Input pair, wells on the common source
+XM1 fold_a vfb tail tail sg13_hv_pmos w=500u l=2u ng=20 as=150p ad=150p ps=520u pd=520u $ 1000 um2 for flicker noise and offset, weak inversion
+XM2 fold_b vreff tail tail sg13_hv_pmos w=500u l=2u ng=20 as=150p ad=150p ps=520u pd=520u $ 1000 um2 for flicker noise and offset, weak inversion
+
+* Folding sinks
+XM3 fold_a nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 as=6p ad=6p ps=36u pd=36u $ 20 uA, low gm keeps their noise small
+XM4 fold_b nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 as=6p ad=6p ps=36u pd=36u $ 20 uA, low gm keeps their noise small
+
+* NMOS cascodes
+XM5 mirror vcn fold_a vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 10 uA near weak inversion, high gm holds the folding node
+XM6 vgate vcn fold_b vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 10 uA near weak inversion, high gm holds the folding node
+
+* PMOS mirror referenced to VIN
+XM7 mirror mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 10 uA, 0.3 V overdrive leaves headroom at no load
+XM8 vgate mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 10 uA, 0.3 V overdrive leaves headroom at no load
+
+* Cascode compensation into the folding node
+* Bottom plates on VOUT keep their substrate capacitance off the folding node.
+XC1 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC2 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC3 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC4 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC5 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC6 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC7 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+XC8 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
+
+* Gate snubber to VIN
+* The Cc loop around the pass device rings near 3 MHz at light load; the series resistor damps it.
+XRS vgate snubber vss rppd w=1u l=8u $ 2.2 kOhm, below the gate impedance at the ringing frequency
+XCS snubber vin cap_cmim w=60u l=60u $ 5.4 pF, corner well under the ringing frequency
+
+.ends error_amp

@@ -1,0 +1,48 @@
+* Feedback divider with 16-step trim ladder
+.subckt feedback_ladder vout vfb vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
+
+* fixed legs
+XRtop vout vfb vss rppd w=2u l=92.591u $ 12.000 kOhm at tt with contacts, 2 um wide for flicker
+XRfix vfb n15 vss rppd w=2u l=87.390u $ 11.328 kOhm at tt, same width as XRtop for ratio tracking
+
+* trim steps
+* Steps are wide so that contacts (4 Ohm of 96) barely change the ratio across
+* corners and temperature. At 4 um wide they took 17 Ohm and moved code 0 by 2 mV.
+XRstep15 n15 n14 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep14 n14 n13 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep13 n13 n12 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep12 n12 n11 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep11 n11 n10 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep10 n10 n9 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep9 n9 n8 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep8 n8 n7 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep7 n7 n6 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep6 n6 n5 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep5 n5 n4 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep4 n4 n3 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep3 n3 n2 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep2 n2 n1 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep1 n1 n0 vss rppd w=16u l=5.6427u $ 96 Ohm step
+XRstep0 n0 vss vss rppd w=16u l=5.6427u $ 96 Ohm step
+
+* step switches
+* Minimum length on purpose. The lv NMOS has a strong reverse short-channel effect,
+* so its off-state leakage rises with length (11x at ff_hot from 0.13 to 1 um).
+XMsw0 n0 sel0 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw1 n1 sel1 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw2 n2 sel2 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw3 n3 sel3 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw4 n4 sel4 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw5 n5 sel5 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw6 n6 sel6 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw7 n7 sel7 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw8 n8 sel8 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw9 n9 sel9 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw10 n10 sel10 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw11 n11 sel11 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw12 n12 sel12 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw13 n13 sel13 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw14 n14 sel14 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+XMsw15 n15 sel15 vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u $ Ron 4.1 Ohm at ss_hot, 1.08 V
+
+.ends feedback_ladder

@@ -1,0 +1,1 @@
+"""RASLO production software: the trim procedure and the bench drivers."""

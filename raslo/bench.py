@@ -1,0 +1,130 @@
+"""Runs RASLO operating points through ngspice for the command benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NODE = re.compile(r"^\s*(\S+) = (\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"singular matrix|gmin stepping failed|source stepping failed", re.I | re.M)
+# The enable latch's output, see enable_shifter.
+LATCH = "xdut.xen.q"
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed nothing usable."""
+
+
+def values(text):
+    """{name: value} of the 'name = number' lines that ngspice printed. A garbled number is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            number = float(match[2])
+        except ValueError:
+            raise BenchError(f"unreadable value in line {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"value {match[1]} is {number}")
+        found[match[1].lower()] = number
+    return found
+
+
+def wanted(found, *names):
+    """The named values, each of which must be there."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def running_net(name):
+    """A net of the regulator that a nodeset should hold. The decoder follows its pins, so its nets
+    are left free, where a value from another code would fight the present one."""
+    if "#" in name or not (name.startswith("xdut.") or name == "vout"):
+        return False
+    return not re.match(r"xdut\.(sel\d+|xdec\.|trim)", name)
+
+
+def nodesets(text):
+    """.nodeset cards from the lines of ngspice's 'print all'."""
+    cards = []
+    for line in text.splitlines():
+        match = NODE.match(line)
+        if match and running_net(match[1]):
+            try:
+                cards.append(f".nodeset v({match[1]})={float(match[2]):.9g}")
+            except ValueError:
+                raise BenchError(f"unreadable node voltage in line {line.strip()!r}") from None
+    if not any(card.startswith(".nodeset v(vout)=") for card in cards):
+        raise BenchError("the first pass printed no node voltages")
+    return cards
+
+
+def environment():
+    """The sign-off's header and cell netlist, and the folder to work in."""
+    try:
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "vddd", "temp")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run this through signoff") from None
+
+
+def frame(setting, supply, load, code, temperature=None):
+    """Deck text for the regulator at one supply, load and trim code, from the sign-off's header and cells."""
+    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(4))
+    lines = [
+        "RASLO operating point",
+        f'.include "{setting["header"]}"',
+        f'.include "{setting["netlist"]}"',
+        f'.include "{ROOT}/ip/raslo.sp"',
+        f'.include "{ROOT}/benches/vco_model.sp"',
+        f'.include "{ROOT}/benches/frame.sp"',
+        f".param iload={load} {bits}",
+        f"Vsup vsup 0 {supply}",
+        "Rsup vsup vin 0.5",
+        "Vlogic vlogic 0 {vddd}",
+        "Rlogic vlogic vddd 10",
+        "Ven pinen 0 {vddd}",
+        "Ren pinen en 1k",
+    ]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    return lines
+
+
+def run(lines, folder, name):
+    """Run a deck and return its log. Any ngspice error is a failure."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        first = ERROR.search(log)
+        raise BenchError(f"ngspice failed on {path}: {first[0] if first else f'exit {done.returncode}'}")
+    return log
+
+
+def operating_point(setting, name, supply, load, code, probes, temperature=None):
+    """{probe: volts} of the running regulator.
+
+    The enable latch makes the DC solution ambiguous, and gmin stepping can land on its metastable
+    point. A 0 V source from the latch output to VIN picks the running state. In that state the latch
+    drives its output to VIN by itself, so the source carries only leakage, and a solution in which it
+    carries nothing is a solution of the circuit without it. More than 10 nA is a failure.
+    """
+    control = [".control", "op", "let latch_amps = abs(i(vlatch))"]
+    control += [f"let read{index} = {probe}" for index, probe in enumerate(probes)]
+    control += ["print latch_amps " + " ".join(f"read{index}" for index in range(len(probes))), ".endc"]
+    deck = frame(setting, supply, load, code, temperature) + [f"Vlatch {LATCH} vin 0"] + control
+    found = values(run(deck, setting["dir"], name))
+    latch, *readings = wanted(found, "latch_amps", *(f"read{index}" for index in range(len(probes))))
+    if latch > 1e-8:
+        raise BenchError(f"the latch source carries {latch:.3g} A at {name}, so the held state is not the circuit's own")
+    return dict(zip(probes, readings))
