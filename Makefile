@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/raslo.toml
 export TMPDIR := /tmp
 
-.PHONY: all logic nodeset sim test check clean
+.PHONY: all logic sim test check clean
 
-all: logic nodeset
+all: logic
 
 # trim decoder, from RTL to a transistor-level subcircuit of the kit's cells
 logic: build/trim_decoder/trim_decoder.sp
@@ -17,12 +17,6 @@ build/trim_decoder/trim_decoder.sp: rtl/trim_decoder.sv scripts/synth_trim_decod
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/trim_decoder/
 	yosys -q -s scripts/synth_trim_decoder.ys -l build/trim_decoder/yosys.log
 	$(PYTHON) scripts/trim_netlist.py build/trim_decoder/trim_decoder.json $@
-
-# every net of the running regulator, the starting point of each operating point
-nodeset: build/nodeset/regulating.sp
-
-build/nodeset/regulating.sp: scripts/regulating_nodeset.py ip/raslo.sp $(wildcard ip/*.sp) benches/frame.sp benches/vco_model.sp build/trim_decoder/trim_decoder.sp
-	PYTHONPATH=. $(PYTHON) scripts/regulating_nodeset.py $@
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt

@@ -22,18 +22,24 @@ Xdut vin vss vout vddd en trim3 trim2 trim1 trim0 raslo loop_break=1
 Xvco vout vss vco_model iload={iload}
 
 * running state
-* The enable latch is bistable in DC, so every net starts from the running state.
-.include ../build/nodeset/regulating.sp
-.nodeset v(xdut.vfb_amp)=0.6
+* The enable latch is bistable in DC, and gmin stepping can land on its metastable point.
+* A 0 V source from the latch output to VIN picks the running state. The latch holds that
+* node at VIN by itself, so the source carries only leakage, which is printed.
+Vlatch xdut.xen.q vin 0
+.nodeset v(vout)=1.2 v(xdut.vreff)=0.6 v(xdut.vfb)=0.6 v(xdut.vfb_amp)=0.6
+* Without a hint on the gate the no-load point fails gmin and source stepping.
+.nodeset v(xdut.vgate)={vdd-0.6-50*iload}
 
 * Injection between the ladder output and the amplifier input
 vinject xdut.vfb_amp xdut.vfb dc 0 ac 0
 iinject vss xdut.vfb_amp dc 0 ac 0
 
 .control
-save v(xdut.vtap) v(xdut.vfb) v(xdut.vfb_amp) vinject#branch
+save v(xdut.vtap) v(xdut.vfb) v(xdut.vfb_amp) vinject#branch vlatch#branch
 op
 let vtap_v = v(xdut.vtap)
+let latch_source_na = abs(i(vlatch)) * 1e9
+print latch_source_na
 
 alter vinject acmag=1
 ac dec 40 1 1g

@@ -13,14 +13,17 @@ Ven pinen 0 {vddd}
 Ren pinen en 1k
 
 * running state
-* The enable latch is bistable in DC, so every net starts from the running state.
-.include ../build/nodeset/regulating.sp
+* The enable latch is bistable in DC, and gmin stepping can land on its metastable point.
+* A 0 V source from the latch output to VIN picks the running state. The latch holds that
+* node at VIN by itself, so the source carries only leakage, which is printed.
+Vlatch xdut.xen.q vin 0
 
 .control
 op
 let vtap_v = v(xdut.vtap)
 let vout_dc_v = v(vout)
-print vtap_v vout_dc_v
+let latch_source_na = abs(i(vlatch)) * 1e9
+print vtap_v vout_dc_v latch_source_na
 noise v(vout) vsup dec 40 10k 1meg
 setplot noise1
 let vn_10k_nv = onoise_spectrum[0] * 1e9

@@ -12,14 +12,17 @@ Ven pinen 0 {vddd}
 Ren pinen en 1k
 
 * running state
-* The enable latch is bistable in DC, so every net starts from the running state.
-.include ../build/nodeset/regulating.sp
+* The enable latch is bistable in DC, and gmin stepping can land on its metastable point.
+* A 0 V source from the latch output to VIN picks the running state. The latch holds that
+* node at VIN by itself, so the source carries only leakage, which is printed.
+Vlatch xdut.xen.q vin 0
 
 .control
-save v(vout) v(xdut.vreff) v(xdut.vtap)
+save v(vout) v(xdut.vreff) v(xdut.vtap) vlatch#branch
 op
 let vtap_v = v(xdut.vtap)
-print vtap_v
+let latch_source_na = abs(i(vlatch)) * 1e9
+print vtap_v latch_source_na
 ac dec 20 10k 2meg
 meas ac gain_100k find vdb(vout) at=100k
 meas ac gain_1m find vdb(vout) at=1meg

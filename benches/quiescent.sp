@@ -5,7 +5,8 @@ RASLO quiescent current with no load
 .param iload=0
 
 * supplies
-Vsup vsup 0 {vdd}
+* VIN rises from zero with EN low, so the run starts from the one state that has no supply.
+Vsup vsup 0 pwl(0 0 5u {vdd})
 Rsup vsup vin 0.5
 Vlogic vlogic 0 {vddd}
 Rlogic vlogic vddd 10

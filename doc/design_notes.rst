@@ -46,10 +46,9 @@ Operating point failed in 4 of 30 supply and corner cases
 Transient stalled in the npn at zero current
   Whole-regulator start-up runs stopped with "timestep too small" in an
   npn13G2 while the bandgap restarted after a disable. Self-heating is now
-  off on every npn (under 1 uW a unit, a few mK), and the transient's
-  current tolerance is 100 pA (abstol) in place of 1 pA. With gear
-  integration and the default tolerance the run still stalled at the same
-  point.
+  off on every npn (under 1 uW a unit, a few mK). With gear integration the
+  run still stalled at a later restart, also with a 100 pA current
+  tolerance (abstol), see the entry on gmin below.
 
 Untrimmed spread above its budget
   The 8 against 64 pair gives 0.87% sigma from the npn alone over 30 seeds,
@@ -60,7 +59,7 @@ Untrimmed spread above its budget
   sample.
 
 Filter, error amplifier and pass device
----------------------------------------
+----------------
 
 Junction areas given in square microns read as square metres
   Areas written as 0.34u are 0.34e-6 m2 to ngspice, so the filter showed
@@ -94,19 +93,39 @@ Folding nodes near triode
   A 39 kOhm bias resistor left the folding nodes at 0.34 V. At 150 kOhm
   they sit at 0.40 to 0.49 V.
 
-Operating points of the whole regulator
----------------------------------------
+Whole regulator
+----------------
+
+VOUT ran up to VIN when ON rose with the bias still settling
+  READY rises within a microsecond of EN_HV, while the bandgap is still
+  in its start-up state and the error amplifier's filtered NMOS bias is
+  still settling. ON then rose about 5 us later, and at 0.1 mA the
+  amplifier pulled VGATE low about 45 us after that, so VOUT reached
+  2.25 V at ss_hot on the first enable and 2.28 V at ss_cold after the
+  100 us disable (startup testbench, both slow corners). The enable latch
+  now sets only after VREFF has read low for about 120 us (0.1 uA into
+  10 pF). With that delay the peak at tt, ss_cold and ss_hot is the
+  settled output, and the start-up time grows by about 0.1 ms.
 
 Metastable enable latch in DC
-  The enable latch makes the regulator bistable in DC. From partial
-  nodesets, gmin stepping found the latch's metastable point, with VREFF at
-  the 29 mV trip of the sense comparator and VOUT at zero (loopgain at no
-  load, tt). Source stepping and ngspice's transient operating point did
-  not converge either. The build now solves one operating point at tt with
-  the latch held set by a bench source, and writes every net's voltage as a
-  nodeset (scripts/regulating_nodeset.py). Every operating-point testbench
-  starts from it, and at all five corners the solution lands in the
-  running state.
+  The enable latch makes the regulator bistable in DC. Gmin stepping found
+  the latch's metastable point, with VREFF at the 29 mV trip of the sense
+  comparator and VOUT at zero (loopgain at no load, tt). Source stepping
+  and ngspice's transient operating point did not converge, and nodesets
+  did not help, because gmin stepping drops them. Nodesets on every net
+  from a solved point worked without mismatch but not with the mismatch
+  models. Every operating-point testbench now has a 0 V source from the
+  latch output to VIN. In the running state the latch holds that node at
+  VIN by itself, so the source carries only leakage, and each testbench
+  prints that current (latch_source_na, or a 10 nA check in the trim and
+  regulation commands) to show that the state is the circuit's own.
+
+Global gmin of 10 pS broke operating points
+  Raising gmin to 1e-11 let the start-up transient pass, but operating
+  points then landed in the off state at two corners and one mismatch
+  sample gave a singular matrix (whole sign-off run). Transients now use
+  trapezoidal integration with a 100 pA current tolerance, and gmin stays
+  at its default.
 
 Feedback ladder, decoder and enable
 -----------------------------------

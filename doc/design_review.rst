@@ -68,9 +68,12 @@ Figures of these runs are in the README, each with its command.
      - A fast load release from 10 to 0.1 mA lands about 124 pC on 210 pF
        before VGATE can rise, and VOUT peaks far above 1.26 V.
      - moderate
-     - The datasheet will give the slowest VCO current ramp that keeps VOUT
-       under 1.26 V.
-     - not built yet: the load-step bench is on the pending list.
+     - None yet. A first load-step run (10 to 0.1 mA in 1 us, tt, loop
+       testbench with stand-ins for the bandgap and ladder) peaked at
+       1.283 V, so the case holds. The datasheet must give the slowest VCO
+       current ramp that keeps VOUT under 1.26 V, or VGATE needs a dynamic
+       pull-up.
+     - not built yet: the load-step testbench is on the pending list.
    * - R8
      - With no load only the divider current flows, the output pole falls
        to about 1 MHz and the phase margin drops to 45 degrees or less.
@@ -102,8 +105,9 @@ Figures of these runs are in the README, each with its command.
        A brief loss of VIN is similar. A bench that waits 100 us before the
        second enable cannot see it.
      - serious
-     - Once ON falls it is latched low until VREFF is sensed below about
-       30 mV.
+     - Once ON falls it is latched low until VREFF has been sensed below
+       about 30 mV for about 120 us. The wait also lets the bandgap and the
+       amplifier bias settle before VGATE is released.
      - startup bench with second enables after 0.3, 1, 3, 10 and 100 us
        and a short VIN interruption, row startup_overshoot.
    * - S2
@@ -112,6 +116,8 @@ Figures of these runs are in the README, each with its command.
        then equal but for its offset, and with the wrong polarity VBG is
        held down and READY never rises.
      - serious
-     - The start-up keeps injecting until npn current is detected.
+     - The start-up device feeds VBG until VBG is about one Vgs up (0.8 to
+       0.9 V at every corner), where both npn sides conduct even at -40 C,
+       and fades out smoothly there.
      - bgoffset bench with a 3-sigma amplifier offset of both polarities
        at every corner, rows bandgap_offset_high and bandgap_offset_low.

@@ -8,9 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-NODE = re.compile(r"^\s*(\S+) = (\S+)\s*$")
+# A warning on the way (a singular matrix in the first iteration, a failed gmin step) is no failure when the point is found.
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"singular matrix|gmin stepping failed|source stepping failed", re.I | re.M)
+                   r"could not be simulated|transient op failed", re.I | re.M)
 # The enable latch's output, see enable_shifter.
 LATCH = "xdut.xen.q"
 
@@ -42,29 +42,6 @@ def wanted(found, *names):
     if missing:
         raise BenchError(f"ngspice printed no {', '.join(missing)}")
     return [found[name] for name in names]
-
-
-def running_net(name):
-    """A net of the regulator that a nodeset should hold. The decoder follows its pins, so its nets
-    are left free, where a value from another code would fight the present one."""
-    if "#" in name or not (name.startswith("xdut.") or name == "vout"):
-        return False
-    return not re.match(r"xdut\.(sel\d+|xdec\.|trim)", name)
-
-
-def nodesets(text):
-    """.nodeset cards from the lines of ngspice's 'print all'."""
-    cards = []
-    for line in text.splitlines():
-        match = NODE.match(line)
-        if match and running_net(match[1]):
-            try:
-                cards.append(f".nodeset v({match[1]})={float(match[2]):.9g}")
-            except ValueError:
-                raise BenchError(f"unreadable node voltage in line {line.strip()!r}") from None
-    if not any(card.startswith(".nodeset v(vout)=") for card in cards):
-        raise BenchError("the first pass printed no node voltages")
-    return cards
 
 
 def environment():

@@ -33,3 +33,4 @@ def test_frame_sets_each_code_bit():
     setting = {"header": "h", "netlist": "n"}
     lines = "\n".join(bench.frame(setting, 2.5, "1m", 10))
     assert "code0=0 code1=1 code2=0 code3=1" in lines
+
