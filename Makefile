@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/raslo.toml
 export TMPDIR := /tmp
 
-.PHONY: all logic sim test check clean
+.PHONY: all logic netlist sim test check clean
 
 all: logic
 
@@ -17,6 +17,10 @@ build/trim_decoder/trim_decoder.sp: rtl/trim_decoder.sv scripts/synth_trim_decod
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/trim_decoder/
 	yosys -q -s scripts/synth_trim_decoder.ys -l build/trim_decoder/yosys.log
 	$(PYTHON) scripts/trim_netlist.py build/trim_decoder/trim_decoder.json $@
+
+# refresh the committed copy that the testbenches simulate
+netlist: logic
+	cp build/trim_decoder/trim_decoder.sp ip/trim_decoder.sp
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt

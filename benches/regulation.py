@@ -1,7 +1,5 @@
 """Trim at 27 C, 2.5 V and 1 mA, then hold the code over supply and load at the corner's temperature."""
 
-import sys
-
 from raslo import bench, trim
 
 SUPPLIES = (2.25, 2.5, 2.75)
@@ -23,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, trim.TrimError) as error:
-        print(f"regulation bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "regulation")

@@ -1,7 +1,5 @@
 """Trim one sample: read VOUT at code 8, apply the production choice, read again."""
 
-import sys
-
 from raslo import bench, trim
 
 PROBES = ("v(vout)", "v(xdut.vtap)")
@@ -20,8 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, trim.TrimError) as error:
-        print(f"trim bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "trim")

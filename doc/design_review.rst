@@ -57,7 +57,8 @@ Figures of these runs are in the README, each with its command.
        uVrms of output noise.
      - moderate
      - Switches under 5 Ohm at ss_hot with VDDD at 1.08 V.
-     - psrr bench, VDDD rejection at 100 kHz.
+     - psrr bench, VDDD rejection at 100 kHz, at code 8 and every corner.
+       The runs at codes 0 and 15 are not built yet.
    * - R6
      - The first block diagram put VREFF on the amplifier input that raises
        VGATE, which latches VOUT near VIN.

@@ -4,7 +4,10 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from raslo.trim import TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -105,3 +108,12 @@ def operating_point(setting, name, supply, load, code, probes, temperature=None)
     if latch > 1e-8:
         raise BenchError(f"the latch source carries {latch:.3g} A at {name}, so the held state is not the circuit's own")
     return dict(zip(probes, readings))
+
+
+def command(main, name):
+    """Run a command testbench. A failed simulation or an unusable reading exits non-zero."""
+    try:
+        main()
+    except (BenchError, TrimError) as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        sys.exit(1)

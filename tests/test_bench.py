@@ -34,3 +34,13 @@ def test_frame_sets_each_code_bit():
     lines = "\n".join(bench.frame(setting, 2.5, "1m", 10))
     assert "code0=0 code1=1 code2=0 code3=1" in lines
 
+
+
+def test_command_exits_non_zero_on_a_failed_simulation(capsys):
+    def failing():
+        raise bench.BenchError("ngspice failed on x.sp: timestep too small")
+
+    with pytest.raises(SystemExit) as stop:
+        bench.command(failing, "trim")
+    assert stop.value.code == 1
+    assert "trim bench: ngspice failed" in capsys.readouterr().err

@@ -48,7 +48,69 @@ and must stay 0 in a design.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic of every block, in one run of
+`signoff run signoff/raslo.toml` (CI's command, 6 min 43 s on 8 cores), at the
+corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
+-40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
+85 C, bcs). The tt column is the typical corner, and the last column gives the
+worst value of all corners with the corner that made it. Trim rows run 30
+mismatch samples at tt.
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 29.8 uVrms | 34.1 uVrms, ss_hot | met |
+| Output after trim, 27 C, 2.5 V, 1 mA (trim) | 1.194 to 1.206 V | 1.1975 to 1.2021 V over 30 samples | same | met |
+| Lowest output at the trim code, 2.25 to 2.75 V, 0.1 to 10 mA (regulation) | at least 1.176 V | 1.1977 V (-40 C) | 1.1977 V, tt at -40 C | met |
+| Highest output at the trim code (regulation) | at most 1.224 V | 1.1995 V (27 C) | 1.2023 V, ss at 85 C | met |
+| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 97.0 deg | 96.1 deg, ff_hot at 0.1 mA | met |
+| Loop phase margin with no load (loopgain) | at least 45 deg | 95.0 deg | 93.8 deg, ff_hot | met |
+| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 46.0 dB | 43.1 dB, ff_hot | met |
+| Start-up from enable to within 1%, 10 mA (startup) | at most 3 ms | 1.29 ms | 1.53 ms, ss_cold | met |
+| Quiescent current at no load (quiescent) | at most 200 uA | 142.0 uA | tt only | met |
+| Output at code 8 under 10 mA, typical (startup) | 1.194 to 1.206 V | 1.1992 V | tt only | met |
+| Output at code 8 under 10 mA, all corners (startup) | 1.164 to 1.236 V | 1.1992 V | 1.1940 V ff_hot, 1.2066 V ss_hot | met |
+| Highest output from enable and after disables of 0.3 us to 100 us, 0.1 and 10 mA (startup) | at most 1.26 V | 1.1996 V | 1.2071 V, ss_hot | met |
+| Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.1387 V | 1.1778 V, ff_hot | met |
+| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.5958 V | 0.5939 V, ff_hot | met |
+| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 73.0 deg | 67.3 deg, ss_cold | met |
+| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 59.4 nV/rtHz | 70.4 nV/rtHz, ff_hot | met |
+| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 34.0 dB | 32.4 dB, ss_hot | met |
+| Output at code 8 before trim (trim, stretch) | printed | 1.1731 to 1.2174 V, sigma 0.80% | tt only | printed |
+| Model against transistors, 16 codes | at most 3 mV | | | not built |
+| Logic testbench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | not built |
+
+Our own rows, beyond the specification's:
+
+| Row | Limit | tt | Worst, where |
+|---|---|---|---|
+| Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5927 V | 0.5916 V, ss_cold |
+| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5992 V | 0.5980 V, ss_cold |
+| Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 0.9 mV | 1.0 mV, ff_hot |
+| Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 15.7 nA, ff_hot |
+
+The same run prints figures that no row judges. VREFF sees VIN ripple at
+100 kHz at least 64 dB down (ff_hot) and VOUT sees VDDD ripple at least 71 dB
+down (ss_cold). The bandgap tap over the 30 mismatch samples has a mean of
+0.5988 V and a sigma of 5.0 mV (0.84%), and the trim picked codes 4 to 13. The
+0 V source that holds the enable latch in its running state in the
+operating-point testbenches carries at most 11 pA.
+
+## Production trim
+
+The tester reads VOUT at code 8 (27 C, 2.5 V, 1 mA) and asks the trim
+procedure for the code. It uses the exact ladder ratio, with R_top of
+12 kOhm, R_fix of 11.328 kOhm, steps of 96 Ohm and a 3 Ohm switch, and
+predicts the residual error.
+
+```
+$ python3 -m raslo.trim 1.19
+code = 10
+vout_predicted_v = 1.199671
+residual_pct = -0.0274
+```
+
+A missing or garbled reading, or one outside 0.6 to 2.4 V, is refused with
+exit code 2.
 
 ## Building and checking
 
@@ -82,4 +144,15 @@ items.
 
 ## Status
 
-STATUS_TEXT
+The regulator is built at transistor level and every row of the
+specification that this release covers is met on the schematic at every
+corner. `signoff run signoff/raslo.toml` ends SIGNOFF OPEN: the open items are
+the parts not built yet, each listed in `signoff/pending` with its reason. Not
+built yet are the drawn bandgap core and filter with DRC, LVS and the
+extracted noise figure, the Verilog-A model, the logic testbench and flow of
+the trim decoder, the load-step testbench, the datasheet, and three of the
+four planted faults. One planted fault is in place: a bleed resistor drawn a
+decimal place short, which the quiescent row catches.
+
+The design review of the plan and its fixes are in `doc/design_review.rst`,
+and every failure met while designing is in `doc/design_notes.rst`.
