@@ -1,8 +1,6 @@
 # RASLO build, simulation and sign-off
 
 PYTHON ?= python3
-SIGNOFF ?= signoff
-CONFIG := signoff/raslo.toml
 export TMPDIR := /tmp
 
 .PHONY: all logic netlist sim test check clean
@@ -23,13 +21,13 @@ netlist: logic
 	cp build/trim_decoder/trim_decoder.sp ip/trim_decoder.sp
 
 sim: all
-	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+	signoff sim signoff/raslo.toml startup --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: all test
-	$(SIGNOFF) run $(CONFIG)
+	signoff run signoff/raslo.toml
 
 clean:
 	rm -rf build spec
