@@ -103,7 +103,7 @@ Figures of these runs are in the README, each with its command.
      - EN is low for only 0.5 us. VOUT collapses but VREFF barely moves
        through a weak hold-down, IBIAS has not decayed, and ON returns at
        once, so the amplifier again sees a large error and slams VGATE low.
-       A brief loss of VIN is similar. A bench that waits 100 us before the
+       A short loss of VIN is similar. A bench that waits 100 us before the
        second enable cannot see it.
      - serious
      - Once ON falls it is latched low until VREFF has been sensed below

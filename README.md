@@ -26,8 +26,9 @@ VDDD ─ EN ─ enable_shifter ─ EN_HV ─► bandgap                    TRIM[
                  ▲ READY, VREFF  └─ ON, ONB ─► ref_filter, pass_device
 ```
 
-ON is EN_HV and READY, and once ON falls it stays low until VREFF has been
-discharged below about 30 mV. While ON is low, VREFF is held at VSS and VGATE
+ON is EN_HV and READY, and once ON falls it stays low until VREFF has read
+below about 30 mV for about 120 us, which also lets the bandgap and the
+amplifier bias settle. While ON is low, VREFF is held at VSS and VGATE
 at VIN, so every start (a first enable, a short disable, a VIN ramp or dip) is
 a soft start through the filter.
 
@@ -50,8 +51,7 @@ and must stay 0 in a design.
 
 All figures come from the schematic of every block, in one run of
 `signoff run signoff/raslo.toml` (6 min 43 s on 8 cores; the whole of `.ci/run`
-on a clean clone took 5 min 52 s), at the
-corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
+on a clean clone took 5 min 52 s), at the corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
 -40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
 85 C, bcs). The tt column is the typical corner, and the last column gives the
 worst value of all corners with the corner that made it. Trim rows run 30
