@@ -51,7 +51,7 @@ and must stay 0 in a design.
 
 All figures come from the schematic of every block, in one run of
 `signoff run signoff/raslo.toml` (6 min 43 s on 8 cores; the whole of `.ci/run`
-on a clean clone took 5 min 52 s), at the corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
+on a clean clone took 5 min 52 s and 6 min 29 s in two runs), at the corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
 -40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
 85 C, bcs). The tt column is the typical corner, and the last column gives the
 worst value of all corners with the corner that made it. Trim rows run 30
