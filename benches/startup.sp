@@ -22,7 +22,7 @@ Ren pinen en 1k
 * tolerance
 * The npn13G2 model stalls the timestep at some bandgap restarts and latch edges with
 * reltol=1e-4 or a 0.5 us step (ff_cold). With 1e-3 and a 0.25 us step they pass, and
-* the settled output moves by under 1 uV.
+* the settled output at code 8 reads the same as at 1e-4.
 .option reltol=1e-3
 
 

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix.
-Figures name the deck and corner that showed them.
+Figures name the run and corner that showed them. Block figures came from
+working decks of one block with stand-ins for its neighbours, run while the
+block was designed. Those decks are not kept in the project, and their
+figures are not repeated by any testbench here unless the entry says so.
 
 Bandgap
 -------
@@ -11,14 +14,15 @@ The flat-slope output of npn13G2 is near 1.04 V, not 1.2 V
   With Vbe at 0.65 V and 4.5 uA a branch, the output whose temperature
   slope is zero at 27 C sits at 1.043 V for this kit's npn13G2. We set
   R1/R3 = 7.15 for that slope and take 0.575 of VBG as the tap, so VTAP is
-  still 0.600 V. The tap moves 0.7 mV from -40 to 85 C at tt (bandgap
-  testbench of the core and amplifier alone, five temperatures).
+  still 0.600 V. The tap moves 0.7 mV from -40 to 85 C at tt (working
+  deck of the core and amplifier alone, five temperatures).
 
 Amplifier offset of 1.4 mV sigma
   The first NMOS mirror loads were 2 um by 8 um, with too much gm and too
   little area, and gave about 1.3% of VBG. Loads of 8 um by 40 um and an
-  800 um2 input pair bring it to 0.205 mV sigma (30 seeds of the MOS
-  mismatch models alone, loop closed, tt).
+  800 um2 input pair bring it to 0.205 mV sigma (working deck, 30 seeds of
+  the MOS mismatch models alone, loop closed, tt). The bgoffset testbench
+  uses three times this sigma.
 
 Input pair out of saturation at 85 C
   With the wells on the common source and VA at only 0.56 V at 85 C, the
@@ -28,8 +32,8 @@ Input pair out of saturation at 85 C
 
 Bandgap loop at 39.5 degrees at ss_cold
   Loads of 8 um by 80 um put a mirror pole near 300 kHz. Halving their
-  length and 5 pF on the first stage give 67 degrees or more at every
-  corner (bgloop).
+  length and 5 pF on the first stage give 67.3 degrees or more at every
+  corner (bgloop in ``signoff run signoff/raslo.toml``).
 
 False operating point at VBG = 0.69 V
   In one mismatch seed the first start-up detector, a 4 um by 2 um NMOS,
@@ -41,7 +45,8 @@ False operating point at VBG = 0.69 V
 Operating point failed in 4 of 30 supply and corner cases
   The sharp on and off of the first start-up switch defeated gmin and
   source stepping, and the transient fallback left VTAP near 0.48 V. The
-  smooth start-up above converged in 30 of 30 cases.
+  smooth start-up above converged in 30 of 30 cases (working deck of the
+  core and amplifier, tt, ss_cold and ff_hot, VIN 2.25 to 2.75 V).
 
 Transient stalled in the npn13G2 model
   Whole-regulator start-up runs stopped with "timestep too small", always
@@ -54,20 +59,23 @@ Transient stalled in the npn13G2 model
   the stall to another corner or edge, and trapezoidal integration rang
   from step to step on EN_HV. The start-up testbench now runs with
   reltol=1e-3 and a 0.25 us maximum step, which passes at all five
-  corners (whole sign-off run). The settled output differs from the
-  reltol=1e-4 runs by under 1 uV. The testbench also has fewer restarts
-  at 0.1 mA, where it keeps the first enable and the 100 us disable.
+  corners (``signoff run signoff/raslo.toml``). The output at code 8 at
+  ff_cold came to 1.194406 V in working copies of that deck at both
+  tolerances, so the looser tolerance does not move the reading. The
+  testbench also has fewer restarts at 0.1 mA, where it keeps the first
+  enable and the 100 us disable.
 
-Untrimmed spread above its budget
-  The 8 against 64 pair gives 0.87% sigma from the npn alone over 30 seeds,
-  not the 0.7% of the plan, and VTAP spreads by 0.90% sigma in all (30
-  seeds with every mismatch model, tt). The worst seed is 2.7% low, still
-  inside the trim range. A 16 against 128 pair would bring the npn part
-  to about 0.55%. The trim rows show whether the trim still recovers every
-  sample.
+Untrimmed spread at its budget
+  The 8 against 64 pair gave 0.87% sigma from the npn alone, not the 0.7%
+  of the plan, and VTAP spread by 0.90% sigma in all (working deck, 30
+  seeds with every mismatch model, tt). In the whole regulator the 30
+  samples of the trim testbench give VOUT at code 8 from 1.1731 to
+  1.2174 V, a sigma of 0.80%, which is the budget itself, and every sample
+  trims to within 0.21% (``signoff run signoff/raslo.toml``, tt). A 16
+  against 128 pair would bring the npn part to about 0.55%.
 
 Filter, error amplifier and pass device
-----------------
+---------------------------------------
 
 Junction areas given in square microns read as square metres
   Areas written as 0.34u are 0.34e-6 m2 to ngspice, so the filter showed
@@ -78,31 +86,36 @@ The hv NMOS gate at 0.6 V is not in depletion
   It sits near threshold and gives 3.1 fF/um2 at tt (1.8 at ss_cold, 3.6
   at ff_hot), not the 1.0 to 1.5 fF/um2 of the plan. The stacked filter
   needs about 22,000 um2, and its pole moves from 480 Hz (ss_cold) to
-  730 Hz (ff_hot).
+  730 Hz (ff_hot) (working deck of the filter alone).
 
 Loop unstable at no load
   With 20 pF of cascode compensation and no bleed, two poles near 3 MHz
-  left -16 degrees of phase margin at no load. The compensation is now
-  40 pF, and output_cap carries a 25 uA bleed.
+  left -16 degrees of phase margin at no load (working deck of the loop
+  with stand-ins, tt). The compensation is now 40 pF, and output_cap
+  carries a 25 uA bleed. The whole regulator has 93.8 degrees or more at
+  no load (loopgain in ``signoff run signoff/raslo.toml``).
 
 Compensation path rang at light load
   VGATE, the pass device, VOUT, the compensation capacitor and the folding
   node form a loop that left only 2 to 4 dB of gain margin at light load.
   The cascode runs 5 to 10 uA at W/L = 40, and 2.2 kOhm in series with
-  5.4 pF from VGATE to VIN damps it. The gain margin is now 9.8 dB or more.
+  5.4 pF from VGATE to VIN damps it. The gain margin is now 9.8 dB or more
+  (working deck of the loop with stand-ins, all corners).
 
 Cascode bias noise reached the output
   Noise on the cascode gate bias moves the folding node, which drives VOUT
   through the compensation capacitor. The bias made 65% of the output noise
   (43 uVrms). Each NMOS bias line now has 1 MOhm of rhigh and about 9 pF of
-  MOS capacitance, and the amplifier with its filter gives 27 uVrms.
+  MOS capacitance, and the amplifier with its filter gives 27 uVrms
+  (working deck, tt). The whole regulator gives 29.8 uVrms at tt (noise in
+  ``signoff run signoff/raslo.toml``).
 
 Folding nodes near triode
   A 39 kOhm bias resistor left the folding nodes at 0.34 V. At 150 kOhm
   they sit at 0.40 to 0.49 V.
 
 Whole regulator
-----------------
+---------------
 
 VOUT ran up to VIN when ON rose with the bias still settling
   READY rises within a microsecond of EN_HV, while the bandgap is still
@@ -110,7 +123,8 @@ VOUT ran up to VIN when ON rose with the bias still settling
   still settling. ON then rose about 5 us later, and at 0.1 mA the
   amplifier pulled VGATE low about 45 us after that, so VOUT reached
   2.25 V at ss_hot on the first enable and 2.28 V at ss_cold after the
-  100 us disable (startup testbench, both slow corners). The enable latch
+  100 us disable (``signoff sim signoff/raslo.toml startup`` at both slow
+  corners). The enable latch
   now sets only after VREFF has read low for about 120 us (0.1 uA into
   10 pF). With that delay the peak at tt, ss_cold and ss_hot is the
   settled output, and the start-up time grows by about 0.1 ms.
@@ -131,10 +145,10 @@ Metastable enable latch in DC
 Global gmin of 10 pS broke operating points
   Raising gmin to 1e-11 let one start-up transient pass, but operating
   points then landed in the off state at two corners and one mismatch
-  sample gave a singular matrix (whole sign-off run). Gmin stays at its
-  default, and every simulation uses gear integration, reltol=1e-4 and a
-  100 pA abstol. Without that abstol the loop-gain operating point at
-  ff_cold and 10 mA failed.
+  sample gave a singular matrix (``signoff run signoff/raslo.toml``).
+  Gmin stays at its default, and every simulation uses gear integration,
+  reltol=1e-4 and a 100 pA abstol. Without that abstol the loop-gain
+  operating point at ff_cold and 10 mA failed.
 
 Feedback ladder, decoder and enable
 -----------------------------------
@@ -145,10 +159,12 @@ Sense comparator tripped at 86 to 90 mV
   voltage, so it ran in triode and the trip moved far above 30 mV. The
   ground-side drain now goes straight to VSS, and the sense side is
   compared against an NMOS sink that carries half the tail current. The
-  static trip is now 28.8 mV at tt (DC sweep of the comparator alone).
+  static trip is now 28.8 mV at tt (working deck, DC sweep of the
+  comparator alone).
 
 EN_HV followed a fast VIN ramp with VDDD absent
-  With VDDD at 0 V and a 10 us VIN ramp, en_hv rose to 0.91 V, because
+  With VDDD at 0 V and a 10 us VIN ramp, en_hv rose to 0.91 V (working
+  deck of the shifter with stand-ins), because
   the weak 40 um long pull-up could not follow the ramp. A 16 um2 hv PMOS
   capacitor from the pull-up node to VIN now holds the node with VIN.
   It costs 0.1 to 0.3 us of disable delay.
@@ -159,15 +175,16 @@ Longer ladder switches leaked more
   reverse short-channel effect, and the off current at ff_hot rises from
   0.84 nA/um at L = 0.13 um to 9.4 nA/um at L = 1 um. We kept
   L = 0.13 um. The leakage still moves VOUT by 0.10% at code 0 and
-  0.018% at code 8 at ff_hot, above the plan's 0.05% target at codes 0
+  0.018% at code 8 at ff_hot (working deck of the ladder), above the plan's 0.05% target at codes 0
   to 4. The trim procedure reads VOUT at the part's own code, so this
   stays inside the accuracy budget, but the target itself is not met.
 
 Ladder ratio moved with the resistor corner
   With 4 um wide steps the contacts made up 17 Ohm of each 96 Ohm step,
   and contact resistance does not follow the rppd sheet corner or
-  temperature, so code 0 moved by 2.2 mV across corners. The steps are
-  now 16 um wide (4 Ohm of contact), which leaves 0.55 mV.
+  temperature, so code 0 moved by 2.2 mV across corners (working deck of
+  the ladder). The steps are now 16 um wide (4 Ohm of contact), which
+  leaves 0.55 mV.
 
 Yosys found undriven nets after mapping
   ``check -assert`` failed because the kit cells were unknown to Yosys

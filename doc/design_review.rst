@@ -69,11 +69,11 @@ Figures of these runs are in the README, each with its command.
      - A fast load release from 10 to 0.1 mA lands about 124 pC on 210 pF
        before VGATE can rise, and VOUT peaks far above 1.26 V.
      - moderate
-     - None yet. A first load-step run (10 to 0.1 mA in 1 us, tt, loop
-       testbench with stand-ins for the bandgap and ladder) peaked at
-       1.283 V, so the case holds. The datasheet must give the slowest VCO
-       current ramp that keeps VOUT under 1.26 V, or VGATE needs a dynamic
-       pull-up.
+     - None yet. A first load-step run (10 to 0.1 mA in 1 us, tt, a
+       working deck of the loop with stand-ins for the bandgap and ladder,
+       not kept in the project) peaked at 1.283 V, so the case holds.
+       The datasheet must give the slowest VCO current ramp that keeps
+       VOUT under 1.26 V, or VGATE needs a dynamic pull-up.
      - not built yet: the load-step testbench is on the pending list.
    * - R8
      - With no load only the divider current flows, the output pole falls
