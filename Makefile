@@ -1,11 +1,13 @@
 # RASLO build, simulation and sign-off
 
 PYTHON ?= python3
+# the kit's PCells need the Python that carries the klayout module
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 export TMPDIR := /tmp
 
-.PHONY: all logic netlist sim test check clean
+.PHONY: all logic layout netlist sim test check clean
 
-all: logic
+all: logic layout
 
 # trim decoder, from RTL to a transistor-level subcircuit of the kit's cells
 logic: build/trim_decoder/trim_decoder.sp
@@ -15,6 +17,12 @@ build/trim_decoder/trim_decoder.sp: rtl/trim_decoder.sv scripts/synth_trim_decod
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/trim_decoder/
 	yosys -q -s scripts/synth_trim_decoder.ys -l build/trim_decoder/yosys.log
 	$(PYTHON) scripts/trim_netlist.py build/trim_decoder/trim_decoder.json $@
+
+# drawn analog cells
+layout: build/layout/bandgap_core.gds build/layout/ref_filter.gds
+
+build/layout/%.gds: $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) layout/draw.py build/layout $*
 
 # refresh the committed copy that the testbenches simulate
 netlist: logic
