@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 export TMPDIR := /tmp
 
-.PHONY: all logic layout netlist sim test check clean
+.PHONY: all logic layout netlist sim test check crossings clean
 
 all: logic layout
 
@@ -30,6 +30,16 @@ netlist: logic
 
 sim: all
 	signoff sim signoff/raslo.toml startup --corner tt
+
+# each block's shortest testbench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES = bgloop loopgain psrr noise regulation quiescent loadstep
+CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+JOBS ?= 4
+
+crossings: all
+	mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/runs \
+		> build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
