@@ -44,8 +44,13 @@ crossings: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the drawn cells first
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: all test
-	signoff run signoff/raslo.toml
+	status=0; for config in $(filter-out signoff/raslo.toml,$(CONFIGS)) signoff/raslo.toml; do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -29,7 +29,11 @@ def main(argv=None):
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         importlib.import_module(f"layout.{name}").draw(layout)
-        layout.write(str(arguments.folder / f"{name}.gds"))
+
+        # no time stamps, so that the same drawing gives the same file
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(arguments.folder / f"{name}.gds"), options)
     return 0
 
 
