@@ -37,5 +37,45 @@ ac dec 20 10k 2meg
 meas ac logic_100k find vdb(vout) at=100k
 let vddd_rejection_100k_db = -logic_100k
 print vddd_rejection_100k_db
+
+* VDDD rejection at the trim ends
+* reset drops the alter of the AC sources, so both are set again. Values are carried in
+* variables, because every analysis opens a new plot.
+set logic_centre = "$&vddd_rejection_100k_db"
+
+* code 0
+alterparam code3=0
+reset
+alter vsup acmag=0
+alter vlogic acmag=1
+op
+let latch_source_na = abs(i(vlatch)) * 1e9
+print latch_source_na
+ac lin 1 100k 100k
+let vddd_rejection_code0_100k_db = -vdb(vout)
+print vddd_rejection_code0_100k_db
+set logic_code0 = "$&vddd_rejection_code0_100k_db"
+
+* code 15
+alterparam code3=1
+alterparam code2=1
+alterparam code1=1
+alterparam code0=1
+reset
+alter vsup acmag=0
+alter vlogic acmag=1
+op
+let latch_source_na = abs(i(vlatch)) * 1e9
+print latch_source_na
+ac lin 1 100k 100k
+let vddd_rejection_code15_100k_db = -vdb(vout)
+print vddd_rejection_code15_100k_db
+
+* worst of the three codes
+let ends = $logic_code0
+let ends = (ends lt vddd_rejection_code15_100k_db) * ends + (ends ge vddd_rejection_code15_100k_db) * vddd_rejection_code15_100k_db
+let centre = $logic_centre
+let vddd_rejection_worst_100k_db = (ends lt centre) * ends + (ends ge centre) * centre
+print vddd_rejection_worst_100k_db
 .endc
 .end

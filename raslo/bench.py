@@ -16,6 +16,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"could not be simulated|transient op failed", re.I | re.M)
 # The enable latch's output, see enable_shifter.
 LATCH = "xdut.xen.q"
+# Running state by design: the bandgap at its zero-slope output, the tap and filter at 0.6 V
+RUNNING = ".nodeset v(xdut.vbg)=1.04 v(xdut.vtap)=0.6 v(xdut.vreff)=0.6 v(vout)=1.2"
 
 
 class BenchError(RuntimeError):
@@ -98,11 +100,26 @@ def operating_point(setting, name, supply, load, code, probes, temperature=None)
     point. A 0 V source from the latch output to VIN picks the running state. In that state the latch
     drives its output to VIN by itself, so the source carries only leakage, and a solution in which it
     carries nothing is a solution of the circuit without it. More than 10 nA is a failure.
+
+    With some mismatch samples gmin and source stepping both fail, and ngspice's transient fallback
+    stalls or settles in the off state. Such a point is solved once more from the design values of
+    the running state, and the answer must pass the same checks.
     """
+    try:
+        return solve(setting, name, supply, load, code, probes, temperature, [])
+    except BenchError as first:
+        try:
+            return solve(setting, f"{name}_nodeset", supply, load, code, probes, temperature, [RUNNING])
+        except BenchError as second:
+            raise BenchError(f"{first}; from the running state's design values: {second}") from None
+
+
+def solve(setting, name, supply, load, code, probes, temperature, extra):
+    """One ngspice operating point of the regulator, checked for the latch state."""
     control = [".control", "op", "let latch_amps = abs(i(vlatch))"]
     control += [f"let read{index} = {probe}" for index, probe in enumerate(probes)]
     control += ["print latch_amps " + " ".join(f"read{index}" for index in range(len(probes))), ".endc"]
-    deck = frame(setting, supply, load, code, temperature) + [f"Vlatch {LATCH} vin 0"] + control
+    deck = frame(setting, supply, load, code, temperature) + [f"Vlatch {LATCH} vin 0"] + extra + control
     found = values(run(deck, setting["dir"], name))
     latch, *readings = wanted(found, "latch_amps", *(f"read{index}" for index in range(len(probes))))
     if latch > 1e-8:

@@ -44,3 +44,55 @@ def test_command_exits_non_zero_on_a_failed_simulation(capsys):
         bench.command(failing, "trim")
     assert stop.value.code == 1
     assert "trim bench: ngspice failed" in capsys.readouterr().err
+
+
+def fake_runs(monkeypatch, *logs):
+    decks = []
+
+    def run(lines, folder, name):
+        decks.append((name, lines))
+        return logs[len(decks) - 1]
+
+    monkeypatch.setattr(bench, "run", run)
+    return decks
+
+
+SETTING = {"header": "h", "netlist": "n", "dir": "."}
+RUNNING_LOG = "latch_amps = 4.3e-14\nread0 = 1.2121\n"
+OFF_LOG = "latch_amps = 1.53e-04\nread0 = 0.008\n"
+
+
+def test_operating_point_solved_first_time_has_no_nodeset(monkeypatch):
+    decks = fake_runs(monkeypatch, RUNNING_LOG)
+    point = bench.operating_point(SETTING, "centre", 2.5, "1m", 8, ("v(vout)",))
+    assert point == {"v(vout)": pytest.approx(1.2121)}
+    assert len(decks) == 1
+    assert bench.RUNNING not in decks[0][1]
+
+
+def test_off_state_is_solved_again_from_the_running_state(monkeypatch):
+    decks = fake_runs(monkeypatch, OFF_LOG, RUNNING_LOG)
+    point = bench.operating_point(SETTING, "centre", 2.5, "1m", 8, ("v(vout)",))
+    assert point == {"v(vout)": pytest.approx(1.2121)}
+    assert [name for name, _ in decks] == ["centre", "centre_nodeset"]
+    assert bench.RUNNING in decks[1][1]
+
+
+def test_failed_ngspice_is_solved_again(monkeypatch):
+    decks = []
+
+    def run(lines, folder, name):
+        decks.append(name)
+        if len(decks) == 1:
+            raise bench.BenchError("ngspice failed on centre.sp: timestep too small")
+        return RUNNING_LOG
+
+    monkeypatch.setattr(bench, "run", run)
+    assert bench.operating_point(SETTING, "centre", 2.5, "1m", 8, ("v(vout)",))["v(vout)"] == pytest.approx(1.2121)
+    assert decks == ["centre", "centre_nodeset"]
+
+
+def test_off_state_twice_fails(monkeypatch):
+    fake_runs(monkeypatch, OFF_LOG, OFF_LOG)
+    with pytest.raises(bench.BenchError, match="latch source carries 0.000153 A at centre_nodeset"):
+        bench.operating_point(SETTING, "centre", 2.5, "1m", 8, ("v(vout)",))
