@@ -19,10 +19,15 @@ build/trim_decoder/trim_decoder.sp: rtl/trim_decoder.sv scripts/synth_trim_decod
 	$(PYTHON) scripts/trim_netlist.py build/trim_decoder/trim_decoder.json $@
 
 # drawn analog cells
-layout: build/layout/bandgap_core.gds build/layout/ref_filter.gds
+layout: build/layout/bandgap_core.gds build/layout/ref_filter.gds build/extracted/bandgap_core_isothermal.spice
 
 build/layout/%.gds: $(wildcard layout/*.py)
 	$(LAYOUT_PYTHON) layout/draw.py build/layout $*
+
+# Magic's netlist of the core with npn self-heating off, see scripts/npn_isothermal.py
+build/extracted/bandgap_core_isothermal.spice: build/layout/bandgap_core.gds ip/bandgap_core.sp scripts/npn_isothermal.py
+	signoff extract -D isothermal= signoff/bandgap_core.toml bandgap_core --out build/extract/bandgap_core
+	$(PYTHON) scripts/npn_isothermal.py build/extracted/bandgap_core.spice $@
 
 # refresh the committed copy that the testbenches simulate
 netlist: logic

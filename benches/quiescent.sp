@@ -15,6 +15,11 @@ Rlogic vlogic vddd 10
 Ven pinen 0 pwl(0 0 10u 0 10.001u {vddd})
 Ren pinen en 1k
 
+* tolerance
+* As in the startup testbench, the npn13G2 model can stall the timestep at a bandgap edge with
+* reltol=1e-4 (bgstart at ff_cold, quiescent at tt). At 1e-3 the readings move by under 0.1 mV.
+.option reltol=1e-3
+
 .control
 save i(vsup) i(vlogic) v(vout)
 tran 0.1u 2.2m 0 1u

@@ -122,3 +122,91 @@ Figures of these runs are in the README, each with its command.
        and fades out smoothly there.
      - bgoffset bench with a 3-sigma amplifier offset of both polarities
        at every corner, rows bandgap_offset_high and bandgap_offset_low.
+
+Review of the first release
+---------------------------
+
+The first transistor-level release was read again block by block, its
+testbenches were rerun and a few cases were added around the top cell. Every
+locked row held at every corner. Three findings changed the plan, and the
+reading of the load-transient and layout plan that followed added four more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - Measured: the load steps from 0.1 to 10 mA and back, with the loop
+       started from its operating point. With 1 us edges VOUT dipped to
+       1.136 V and peaked at 1.281 V at tt. With 1 ns edges it dipped to
+       0.852 V and peaked at 2.489 V, because only the 10 uA PMOS load of
+       the output branch pulls VGATE up (loadstep testbench on the first
+       release, ``signoff sim signoff/raslo.toml loadstep --corner tt``).
+       The VCO on VOUT is built from lv devices.
+     - serious
+     - A smaller gate snubber for the 1 us case and a slew path on VGATE
+       for the 1 ns case (see the review of the slew path below).
+     - loadstep at every corner, rows load_step_low, load_step_high and
+       the stretch row load_step_fast.
+   * - R12
+     - bgstart read its peak 390 us after the 10 us ramp and 0.4 ms after
+       the 1 ms ramp, while the soft start was still under way (VOUT at
+       1.139 V at tt). A peak at the end of the soft start, where the loop
+       takes over, was never seen.
+     - moderate
+     - Both ramps run until VOUT has settled, and the testbench prints the
+       settled output of each.
+     - bgstart, row ramp_overshoot.
+   * - R13
+     - The regulation rows trimmed and held one nominal part. Mismatch also
+       moves the bandgap's temperature slope, which a trim at 27 C does not
+       remove, and no run showed a mismatched part across temperature.
+     - moderate
+     - The regulation testbench also runs over 10 mismatch samples at tt at
+       -40, 27 and 85 C.
+     - rows regulation_low_mismatch and regulation_high_mismatch, next to
+       the locked rows, which keep every corner.
+   * - R14
+     - A slew device referenced to VIN with its gate coupled to VOUT. Above
+       the coupling corner its gate is quiet while its source follows VIN,
+       so VIN ripple enters VGATE at its gm, and PSRR at 100 kHz falls to
+       about 12 dB. Each coupled gate's bias resistor also adds about
+       110 nV/rtHz at 10 kHz.
+     - serious
+     - The slew path senses against VSS with an NMOS and drives VGATE
+       through a PMOS mirror referenced to VIN, and it has no pull-down
+       half.
+     - psrr and noise at every corner with the slew path in.
+   * - R15
+     - A pull-down slew device through a VIN interruption or a 10 us VIN
+       ramp. Its gate follows VOUT down through the coupling capacitor and
+       sits about 1 V above its source when VIN returns, while only the
+       small VGATE hold of pass_device works against it. VOUT runs to VIN.
+     - serious
+     - No pull-down half. The slew path is held off while ON is low, and the
+       VGATE hold stays stronger than anything left on VGATE.
+     - startup (short disables and the VIN interruption), bgstart (10 us
+       ramp), rows startup_overshoot and ramp_overshoot.
+   * - R16
+     - The 1 us load step with a path that acts only on fast errors. The
+       peak is set by the main loop, so doubling the pull-up current moves
+       it by about 2 mV, and a VCO switched fully off (10 to 0 mA) is worse.
+     - serious
+     - Less capacitance on VGATE and the main loop's own gain carry the
+       1 us case. The loadstep testbench also steps from 0 to 10 mA and back.
+     - loadstep at every corner, rows load_step_low and load_step_high;
+       loopgain at 0, 0.1 and 10 mA with the gain margin printed.
+   * - R17
+     - The extracted bandgap core. Magic writes each npn13G2 with we and le
+       only, so every extracted unit comes back with the kit's default
+       self-heating, which the schematic had turned off because its thermal
+       node stalls the transient while the bandgap is disabled.
+     - serious
+     - See the bandgap core in the design notes.
+     - startup, bgstart, bgoffset and quiescent on the extracted core at
+       every corner.
