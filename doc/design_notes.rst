@@ -74,8 +74,50 @@ Untrimmed spread at its budget
   trims to within 0.21% (``signoff run signoff/raslo.toml``, tt). A 16
   against 128 pair would bring the npn part to about 0.55%.
 
+
+Tap moved 1.1 mV when the resistors were split
+  The drawing joins equal straight rppd segments in metal, so the schematic
+  now has the same segments (R1 and R2 are seven segments each). Each extra
+  segment brings two contact heads, which raise R1 against R3 by about 0.2%,
+  and VTAP rose from 0.59973 V to 0.60085 V at tt (bandgap_core_vtap in
+  ``signoff sim signoff/bandgap_core.toml`` on the old and the segmented
+  schematic). We kept it, because the zero-slope point moves by under 0.2 mV
+  at the tap and the trim takes out the offset.
+
+Extracted npn units stalled the VIN ramp at ff_hot
+  Magic writes each npn13G2 with we and le only, so the extracted units came
+  back with the kit's default self-heating. The 40 dummies of the array sit
+  at exactly zero bias, where the thermal network takes a NaN, and bgstart
+  stopped with "timestep too small" 20 us into the run at ff_hot. The same
+  netlist without the dummies, or with self-heating off, passed. The
+  regulator now runs on Magic's netlist with selft=0 set on every unit by
+  ``scripts/npn_isothermal.py`` (signoff's extracted key). A unit dissipates
+  under 1 uW, a few mK of self-heating.
+
+Stalls at bandgap edges in bgstart and quiescent
+  With the segmented core, quiescent stalled at tt and bgstart at ff_cold in
+  an npn13G2 unit, the same stall that the startup testbench met before.
+  Both testbenches now run at reltol=1e-3, which moved their readings by
+  under 0.1 mV at the corners where both tolerances ran.
+
+DRC of the drawn core
+  A single Via1 in a Metal1 to Metal3 stack is under the Metal2 minimum
+  area (M2.d), so every such stack has 2 by 2 vias. The substrate-tie strips
+  keep 0.6 um from the npn ring (pSD.b), and resistor segments of unequal
+  length need a 1.82 um pitch to clear the salicide and EXTBlock rules.
+
 Filter, error amplifier and pass device
 ---------------------------------------
+
+Extracted filter pole 2 to 3% low
+  The kit's Magic rules count the MOS gate area again as poly capacitance to
+  the substrate, about 2.2 pF on VREFF on top of what the MOS model carries.
+  A variant of the drawing without the MIM plates still extracted 2.27 pF
+  from VREFF to VSS. The pole came to 497.5 Hz at tt against 508.9 Hz on the
+  schematic, and 458.4 Hz against 472.5 Hz at ss_cold (ref_filter_pole in
+  ``signoff sim signoff/ref_filter.toml``). We left it, because a lower pole
+  is on the safe side for noise and the start-up still settles in 1.40 ms
+  at ss_cold.
 
 Junction areas given in square microns read as square metres
   Areas written as 0.34u are 0.34e-6 m2 to ngspice, so the filter showed
@@ -190,3 +232,51 @@ Yosys found undriven nets after mapping
   ``check -assert`` failed because the kit cells were unknown to Yosys
   after ABC mapping. The script now reads the Liberty file with
   ``read_liberty -lib`` first.
+
+Layout rule script
+------------------
+
+The wide-metal check found nothing at first
+  With shielding on, the wide line's own edge shielded every gap beside it,
+  so the check found no violation even in its failing test layouts. It now
+  runs without shielding, and the tests have layouts just inside and just
+  outside each limit.
+
+The kit's deck passes some wide-metal gaps
+  A test layout with a 0.2 um gap between two 0.5 um Metal1 lines gave no
+  marker in the shielded form of the check that the kit's deck uses, and two
+  in the transparent form (a KLayout deck of our own, run outside the
+  project). Our own rows are what catch such gaps on the drawn cells.
+
+The kit's npn13G2 cell breaks M1.e as worded
+  Its 0.7 um emitter strap lies 0.2 um from its Metal1 ring over 1.555 um,
+  which gives 144 markers in the bandgap core, all inside the bipolar device
+  marker. We cannot change the kit's device, and the kit's deck passes it,
+  so the script counts those gaps apart (wide_metal_in_devices) and a
+  stretch row prints them.
+
+Testbenches
+-----------
+
+Operating points failed in some mismatch samples
+  In some samples both gmin and source stepping failed, and the transient
+  fallback either stalled in an npn or settled with VOUT at 8 mV and 153 uA
+  through the latch source. The latch check refused every such point, so
+  nothing passed falsely, but 5 of 30 runs of the mismatch regulation rows
+  gave no reading, and the trim row lost sample 4 on the release before this
+  one. A failed point is now solved once more from the design values (VBG
+  1.04 V, VTAP and VREFF 0.6 V, VOUT 1.2 V) and must pass the same checks.
+  The trim and regulation testbenches then read every sample. The loadstep
+  operating point at ff_cold needed the same nodeset.
+
+A coarse time step misread the load step
+  The loop rings near 7 MHz after each edge, and gear integration damps the
+  ring when the step is coarse. At tt with 1 us edges a 20 ns step limit gave
+  a dip of 1.1357 V, a 1 ns limit 1.1342 V, and trtol=0.2 with no limit
+  1.1343 V in 11 s instead of 185 s (copies of the loadstep deck). The
+  testbench uses trtol=0.2.
+
+bgstart read its peak before the soft start ended
+  Both ramps now run until VOUT has settled (3 ms after the 10 us ramp, 4 ms
+  after the 1 ms ramp). A 6 ms run at ss_cold and ff_hot rose monotonically
+  and was within 0.2 mV of its final value at those times.

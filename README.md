@@ -9,9 +9,10 @@ reaches the error amplifier. A 4-bit trim moves the output by about 0.4% a step
 over a range of -3% to +3%.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, simulated
-in ngspice from its schematic. The layout, the Verilog-A model, the logic
-testbench and flow of the trim decoder, and the datasheet are not built yet
-(see Status).
+in ngspice. The bandgap core and the reference filter are drawn from the kit's
+PCells and run extracted in every testbench of the regulator; the other blocks
+are simulated from their schematics. The Verilog-A model, the logic testbench
+and flow of the trim decoder, and the datasheet are not built yet (see Status).
 
 ## Block diagram
 
@@ -145,9 +146,12 @@ items.
 
 ## Status
 
-The regulator is built at transistor level and every row of the
-specification that this release covers is met on the schematic at every
-corner. `signoff run signoff/raslo.toml` ends SIGNOFF OPEN: the open items are
+The regulator is built at transistor level. The bandgap core and the
+reference filter are drawn, and `signoff run` on signoff/bandgap_core.toml and
+signoff/ref_filter.toml ends SIGNOFF PASS (DRC clean, LVS match). The own
+load-step rows are not met yet (worst 1.1080 V and 1.3322 V at ss_hot with
+1 us edges, from `signoff run signoff/raslo.toml`), and are listed in
+`signoff/pending`. `signoff run signoff/raslo.toml` ends SIGNOFF OPEN: the open items are
 the parts not built yet, each listed in `signoff/pending` with its reason. Not
 built yet are the drawn bandgap core and filter with DRC, LVS and the
 extracted noise figure, the Verilog-A model, the logic testbench and flow of
