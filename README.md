@@ -151,13 +151,15 @@ reference filter are drawn, and `signoff run` on signoff/bandgap_core.toml and
 signoff/ref_filter.toml ends SIGNOFF PASS (DRC clean, LVS match). The own
 load-step rows are not met yet (worst 1.1080 V and 1.3322 V at ss_hot with
 1 us edges, from `signoff run signoff/raslo.toml`), and are listed in
-`signoff/pending`. `signoff run signoff/raslo.toml` ends SIGNOFF OPEN: the open items are
-the parts not built yet, each listed in `signoff/pending` with its reason. Not
-built yet are the drawn bandgap core and filter with DRC, LVS and the
-extracted noise figure, the Verilog-A model, the logic testbench and flow of
-the trim decoder, the load-step testbench, the datasheet, and three of the
-four planted faults. One planted fault is in place: a bleed resistor drawn a
-decimal place short, which the quiescent row catches.
+`signoff/pending`. `signoff run signoff/raslo.toml` ends SIGNOFF OPEN: the
+open items are those two rows and the parts not built yet, each listed in
+`signoff/pending` with its reason. Not built yet are the slew path and the
+smaller gate snubber, the Verilog-A model, the logic testbench and flow of the
+trim decoder, the datasheet, and two of the four planted faults. Two planted
+faults are in place: a bleed resistor drawn a decimal place short, which the
+quiescent row catches, and a joint of the filter resistor left out of the
+drawing, which LVS of the reference filter catches. The crossings of the
+specification's ranges (`make crossings`) have not been run yet.
 
 The design review of the plan and its fixes are in `doc/design_review.rst`,
 and every failure met while designing is in `doc/design_notes.rst`.
