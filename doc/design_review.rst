@@ -149,8 +149,9 @@ reading of the load-transient and layout plan that followed added four more.
        release, ``signoff sim signoff/raslo.toml loadstep --corner tt``).
        The VCO on VOUT is built from lv devices.
      - serious
-     - A smaller gate snubber for the 1 us case and a slew path on VGATE
-       for the 1 ns case (see the review of the slew path below).
+     - Planned, not in the circuit yet: a smaller gate snubber and twice the
+       amplifier tail current for the 1 us case, and a slew path on VGATE
+       for the 1 ns case.
      - loadstep at every corner, rows load_step_low, load_step_high and
        the stretch row load_step_fast.
    * - R12
