@@ -145,8 +145,9 @@ reading of the load-transient and layout plan that followed added four more.
        started from its operating point. With 1 us edges VOUT dipped to
        1.136 V and peaked at 1.281 V at tt. With 1 ns edges it dipped to
        0.852 V and peaked at 2.489 V, because only the 10 uA PMOS load of
-       the output branch pulls VGATE up (loadstep testbench on the first
-       release, ``signoff sim signoff/raslo.toml loadstep --corner tt``).
+       the output branch pulls VGATE up (a working deck of the first release
+       at tt; the loadstep testbench in ``signoff run signoff/raslo.toml``
+       gives 1.1365 V and 1.2836 V there).
        The VCO on VOUT is built from lv devices.
      - serious
      - Planned, not in the circuit yet: a smaller gate snubber and twice the
