@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 # the kit's PCells need the Python that carries the klayout module
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export TMPDIR := /tmp
 
 .PHONY: all logic layout netlist sim test check crossings clean
