@@ -280,3 +280,31 @@ bgstart read its peak before the soft start ended
   Both ramps now run until VOUT has settled (3 ms after the 10 us ramp, 4 ms
   after the 1 ms ramp). A 6 ms run at ss_cold and ff_hot rose monotonically
   and was within 0.2 mV of its final value at those times.
+
+Load transients
+---------------
+
+The 1 us release peaked at 1.33 V
+  Only the 10 uA PMOS load of the output branch pulls VGATE up on a
+  release, and the 5.4 pF snubber was most of the capacitance on VGATE. The
+  release from 10 to 0 mA with 1 us edges peaked at 1.3322 V and the step
+  up dipped to 1.1080 V at ss_hot (loadstep in
+  ``signoff run signoff/raslo.toml``). The snubber is now 8 kOhm and
+  1.5 pF, and the tail, folding sinks, cascodes and mirror loads carry twice
+  their current. The worst peak is 1.2516 V (ss_hot) and the worst dip
+  1.1573 V (ff_hot) (``signoff sim signoff/raslo.toml loadstep`` at each
+  corner). Removing the snubber wholly left 2.1 dB of gain margin at
+  0.1 mA, and a resistor in series with Cc made the loop unstable (working
+  decks at tt). Quiescent current rose from 142 to 182.7 uA at tt, and the
+  gain margin at light load fell to 6.8 dB at ff_cold.
+
+No slew path for 1 ns edges
+  Three slew paths were simulated on copies of the sign-off netlists, and
+  none is in the circuit. With a mirror ratio of 20 the loop rang after a
+  1 ns load-on step (0.59 V dip at tt). With a ratio of 10 the 1 ns peak was
+  1.53 to 1.57 V, but in one of three mismatch seeds at ss_cold the path put
+  15 uA on VGATE during the soft start. A larger variant with a ratio of 15
+  rang down to 0.72 V. With the ratio-10 variant in the top cell, the noise
+  and psrr testbenches at ff_cold started from an operating point with
+  VOUT at zero, for a reason not found. The 1 ns peak is 2.04 to 2.10 V
+  without it.

@@ -150,9 +150,10 @@ reading of the load-transient and layout plan that followed added four more.
        gives 1.1365 V and 1.2836 V there).
        The VCO on VOUT is built from lv devices.
      - serious
-     - Planned, not in the circuit yet: a smaller gate snubber and twice the
-       amplifier tail current for the 1 us case, and a slew path on VGATE
-       for the 1 ns case.
+     - A smaller gate snubber (8 kOhm and 1.5 pF) and twice the amplifier's
+       tail and folding currents carry the 1 us case. The slew path for the
+       1 ns case is not in the circuit (see the review of the load-transient
+       change below), so the 1 ns peak is 2.04 to 2.10 V.
      - loadstep at every corner, rows load_step_low, load_step_high and
        the stretch row load_step_fast.
    * - R12
@@ -212,3 +213,70 @@ reading of the load-transient and layout plan that followed added four more.
      - See the bandgap core in the design notes.
      - startup, bgstart, bgoffset and quiescent on the extracted core at
        every corner.
+
+Review of the load-transient change
+-----------------------------------
+
+The plan of the change (a gate snubber of 8 kOhm and 1.5 pF, and a slew
+path that senses VOUT through 1 pF onto an NMOS with a current dead zone and
+mirrors ten times its excess onto VGATE) was read by a fresh reviewer who had
+only the specification, the plan and the landed netlists. The reviewer built
+both changes in decks of its own with the kit's models and worked them at
+the five corners. A prototype of the slew path in our own working deck found
+one more case (T5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The smaller snubber alone. The release from 10 to 0 mA with 1 us
+       edges peaks at 1.2690 V at ss_hot, over the 1.26 V row.
+     - serious
+     - The amplifier's tail goes from 20 to 40 uA and the folding sinks to
+       40 uA, with Cc kept at 40 pF. The worst peak is now 1.2516 V (ss_hot)
+       and the worst dip 1.1573 V (ff_hot).
+     - loadstep at every corner, rows load_step_low and load_step_high;
+       loopgain (gain margin 6.8 dB at worst, ff_cold at 0.1 mA).
+   * - T2
+     - The slew path with 1 ns edges. The sense device needs 345 to 467 mV
+       more on its gate for 1 mA, only 0.73 of VOUT reaches that gate, and
+       the mirror input must fall about 1 V before the output device
+       conducts, so VOUT peaks at 1.57 to 1.62 V instead of 1.4 V.
+     - moderate
+     - Not fixed. Three variants were simulated and none was kept (T3 to
+       T5 and the design notes). The 1 ns row is a stretch row and stays
+       unmet at 2.10 V at worst.
+     - loadstep, stretch row load_step_fast; the open item slew_path.
+   * - T3
+     - The dead zone of the slew path. Drain-induced barrier lowering puts
+       the sense device at 3.3 to 3.7 uA against 5 uA, the worst of 100
+       mismatch seeds at ff_cold leaves 12 mV of gate margin, and every soft
+       start lifts the sense gate by about 20 mV, so the path acts during
+       the start-up ramp.
+     - minor
+     - Not built, see T2. One variant with a 10 uA dead zone still put
+       15 uA on VGATE during a soft start in one of three mismatch seeds at
+       ss_cold.
+     - the open item slew_path.
+   * - T4
+     - The startup testbench stalled at ff_cold with the smaller snubber
+       alone, at the restart after the 1 us disable.
+     - moderate
+     - The circuit that landed (snubber and doubled tail) completes the
+       whole startup testbench at all five corners.
+     - startup at every corner, rows startup_time and startup_overshoot.
+   * - T5
+     - A 1 ns load-on step with the slew path in. The recovery overshoot
+       after the dip fires the slew path, which pulls VGATE up, VOUT falls
+       again, and the loop rings between about 0.6 and 1.36 V for about
+       1 us (working deck at tt, mirror ratio 20).
+     - serious
+     - Not built, see T2. A mirror ratio of 10 stopped the ring in the
+       working deck.
+     - the open item slew_path.

@@ -4,7 +4,7 @@
 
 * Bias from the bandgap current
 XMB ibias ibias vin vin sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=24u pd=24u $ 5 uA diode, unit of the PMOS mirrors
-XMT tail ibias vin vin sg13_hv_pmos w=80u l=4u ng=8 as=24p ad=24p ps=88u pd=88u $ 20 uA tail, four units
+XMT tail ibias vin vin sg13_hv_pmos w=160u l=4u ng=16 as=48p ad=48p ps=176u pd=176u $ 40 uA tail, eight units, doubles the pair's gm for the 1 us load steps
 XMN vcn_raw ibias vin vin sg13_hv_pmos w=5u l=4u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ 1.25 uA for the NMOS bias, quarter unit
 
 * NMOS bias, cascode gate above the sink gate
@@ -27,16 +27,16 @@ XM1 fold_a vfb tail tail sg13_hv_pmos w=500u l=2u ng=20 as=150p ad=150p ps=520u 
 XM2 fold_b vreff tail tail sg13_hv_pmos w=500u l=2u ng=20 as=150p ad=150p ps=520u pd=520u $ 1000 um2 for flicker noise and offset, weak inversion
 
 * Folding sinks
-XM3 fold_a nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 as=6p ad=6p ps=36u pd=36u $ 20 uA, low gm keeps their noise small
-XM4 fold_b nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 as=6p ad=6p ps=36u pd=36u $ 20 uA, low gm keeps their noise small
+XM3 fold_a nbias vss vss sg13_hv_nmos w=40u l=8u ng=16 as=12p ad=12p ps=72u pd=72u $ 40 uA, low gm keeps their noise small
+XM4 fold_b nbias vss vss sg13_hv_nmos w=40u l=8u ng=16 as=12p ad=12p ps=72u pd=72u $ 40 uA, low gm keeps their noise small
 
 * NMOS cascodes
-XM5 mirror vcn fold_a vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 10 uA near weak inversion, high gm holds the folding node
-XM6 vgate vcn fold_b vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 10 uA near weak inversion, high gm holds the folding node
+XM5 mirror vcn fold_a vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 20 uA near weak inversion, high gm holds the folding node
+XM6 vgate vcn fold_b vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 20 uA near weak inversion, high gm holds the folding node
 
 * PMOS mirror referenced to VIN
-XM7 mirror mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 10 uA, 0.3 V overdrive leaves headroom at no load
-XM8 vgate mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 10 uA, 0.3 V overdrive leaves headroom at no load
+XM7 mirror mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 20 uA, overdrive leaves headroom at no load
+XM8 vgate mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 20 uA, overdrive leaves headroom at no load
 
 * Cascode compensation into the folding node
 * Bottom plates on VOUT keep their substrate capacitance off the folding node.
@@ -50,8 +50,9 @@ XC7 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
 XC8 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
 
 * Gate snubber to VIN
-* The Cc loop around the pass device rings near 3 MHz at light load; the series resistor damps it.
-XRS vgate snubber vss rppd w=1u l=8u $ 2.2 kOhm, below the gate impedance at the ringing frequency
-XCS snubber vin cap_cmim w=60u l=60u $ 5.4 pF, corner well under the ringing frequency
+* The Cc loop around the pass device rings near 3 MHz at light load, and the series resistor damps it.
+* The capacitor is kept small because every pF on VGATE slows the 1 us load steps.
+XRS vgate snubber vss rppd w=1u l=29u $ 8 kOhm, damps the ring with the small capacitor
+XCS snubber vin cap_cmim w=32u l=32u $ 1.5 pF, about 7 dB of gain margin at light load
 
 .ends error_amp
