@@ -50,34 +50,36 @@ and must stay 0 in a design.
 
 ## Results
 
-All figures come from the schematic of every block, in one run of
-`signoff run signoff/raslo.toml` (6 min 43 s on 8 cores; the whole of `.ci/run`
-on a clean clone took 5 min 52 s and 6 min 29 s in two runs), at the corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
--40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
-85 C, bcs). The tt column is the typical corner, and the last column gives the
-worst value of all corners with the corner that made it. Trim rows run 30
-mismatch samples at tt.
+All figures come from one run of `.ci/run` on a clean clone of the commit
+that added the doubled amplifier current (18 min 3 s on 8 cores with an empty
+HOME, `signoff run signoff/raslo.toml` 1000 s of it), at the corners of the
+specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs
+passives and npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The bandgap
+core and the reference filter run extracted (the core on Magic's netlist with
+npn self-heating off); every other block runs from its schematic. The last
+column gives the worst value of all corners with the corner that made it.
+Trim rows run 30 mismatch samples at tt.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 29.8 uVrms | 34.1 uVrms, ss_hot | met |
-| Output after trim, 27 C, 2.5 V, 1 mA (trim) | 1.194 to 1.206 V | 1.1975 to 1.2021 V over 30 samples | same | met |
-| Lowest output at the trim code, 2.25 to 2.75 V, 0.1 to 10 mA (regulation) | at least 1.176 V | 1.1977 V (-40 C) | 1.1977 V, tt at -40 C | met |
-| Highest output at the trim code (regulation) | at most 1.224 V | 1.1995 V (27 C) | 1.2023 V, ss at 85 C | met |
-| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 97.0 deg | 96.1 deg, ff_hot at 0.1 mA | met |
-| Loop phase margin with no load (loopgain) | at least 45 deg | 95.0 deg | 93.8 deg, ff_hot | met |
-| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 46.0 dB | 43.1 dB, ff_hot | met |
-| Start-up from enable to within 1%, 10 mA (startup) | at most 3 ms | 1.29 ms | 1.53 ms, ss_cold | met |
-| Quiescent current at no load (quiescent) | at most 200 uA | 142.0 uA | tt only | met |
-| Output at code 8 under 10 mA, typical (startup) | 1.194 to 1.206 V | 1.1992 V | tt only | met |
-| Output at code 8 under 10 mA, all corners (startup) | 1.164 to 1.236 V | 1.1992 V | 1.1940 V ff_hot, 1.2066 V ss_hot | met |
-| Highest output from enable and after disables of 0.3 us to 100 us, 0.1 and 10 mA (startup) | at most 1.26 V | 1.1996 V | 1.2071 V, ss_hot | met |
-| Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.1387 V | 1.1778 V, ff_hot | met |
-| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.5958 V | 0.5939 V, ff_hot | met |
-| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 73.0 deg | 67.3 deg, ss_cold | met |
-| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 59.4 nV/rtHz | 70.4 nV/rtHz, ff_hot | met |
-| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 34.0 dB | 32.4 dB, ss_hot | met |
-| Output at code 8 before trim (trim, stretch) | printed | 1.1731 to 1.2174 V, sigma 0.80% | tt only | printed |
+| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 28.9 uVrms | 33.2 uVrms, ss_hot | met |
+| Output after trim, 27 C, 2.5 V, 1 mA (trim) | 1.194 to 1.206 V | 1.1976 to 1.2024 V over 30 samples | same | met |
+| Lowest output at the trim code, 2.25 to 2.75 V, 0.1 to 10 mA (regulation) | at least 1.176 V | 1.1996 V (-40 C) | 1.1951 V, ss_cold | met |
+| Highest output at the trim code (regulation) | at most 1.224 V | 1.2020 V (85 C) | 1.2020 V, tt at 85 C | met |
+| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 96.9 deg | 95.7 deg, ff_hot at 0.1 mA | met |
+| Loop phase margin with no load (loopgain) | at least 45 deg | 95.2 deg | 93.7 deg, ff_hot | met |
+| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 50.4 dB | 47.6 dB, ff_hot | met |
+| Start-up from enable to within 1%, 10 mA (startup) | at most 3 ms | 1.32 ms | 1.58 ms, ss_cold | met |
+| Quiescent current at no load (quiescent) | at most 200 uA | 182.7 uA | tt only | met |
+| Output at code 8 under 10 mA, typical (startup) | 1.194 to 1.206 V | 1.2015 V | tt only | met |
+| Output at code 8 under 10 mA, all corners (startup) | 1.164 to 1.236 V | 1.2015 V | 1.1965 V ff_cold, 1.2090 V ss_hot | met |
+| Highest output from enable and after disables of 0.3 us to 100 us, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2095 V, ss_hot | met |
+| Highest output on 10 us and 1 ms VIN ramps with EN high, until settled (bgstart) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot | met |
+| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | met |
+| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.8 deg | 67.3 deg, ss_cold | met |
+| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 54.3 nV/rtHz | 65.8 nV/rtHz, ff_hot | met |
+| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 34.9 dB | 33.3 dB, ss_hot | met |
+| Output at code 8 before trim (trim, stretch) | printed | 1.1778 to 1.2226 V | tt only | printed |
 | Model against transistors, 16 codes | at most 3 mV | | | not built |
 | Logic testbench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | not built |
 
@@ -85,17 +87,35 @@ Our own rows, beyond the specification's:
 
 | Row | Limit | tt | Worst, where |
 |---|---|---|---|
-| Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5927 V | 0.5916 V, ss_cold |
-| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5992 V | 0.5980 V, ss_cold |
-| Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 0.9 mV | 1.0 mV, ff_hot |
-| Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 15.7 nA, ff_hot |
+| Lowest output on load steps to 10 mA from 0.1 and 0 mA, 1 us edges (loadstep) | at least 1.14 V | 1.1642 V | 1.1573 V, ff_hot |
+| Highest output on load steps from 10 mA to 0.1 and 0 mA, 1 us edges (loadstep) | at most 1.26 V | 1.2361 V | 1.2516 V, ss_hot |
+| Highest output on load steps, 1 ns edges (loadstep, stretch) | at most 1.5 V | 2.077 V | 2.099 V, ss_cold (unmet) |
+| Regulation over 10 mismatch samples at -40, 27 and 85 C (regulation) | 1.176 to 1.224 V | 1.1922 to 1.2036 V | tt only |
+| VDDD rejection at 100 kHz, worst of codes 0, 8 and 15 (psrr) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold |
+| Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5938 V | 0.5923 V, ss_cold |
+| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V, ss_cold |
+| Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 1.0 mV | 1.1 mV, ff_hot |
+| Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 16 nA, ff_hot |
 
-The same run prints figures that no row judges. VREFF sees VIN ripple at
-100 kHz at least 64 dB down (ff_hot) and VOUT sees VDDD ripple at least 71 dB
-down (ss_cold). The bandgap tap over the 30 mismatch samples has a mean of
-0.5988 V and a sigma of 5.0 mV (0.84%), and the trim picked codes 4 to 13. The
-0 V source that holds the enable latch in its running state in the
-operating-point testbenches carries at most 11 pA.
+## Drawn blocks
+
+The bandgap core and the reference filter are drawn by `layout/draw.py`
+(`make layout`) from the kit's PCells and signed off on their own, each with
+the tt, ss_cold and ff_hot corners, in the same `.ci/run`.
+
+| Cell | Area | DRC, LVS | Own rows |
+|---|---|---|---|
+| bandgap_core | 8277.7 um2 (150.0 by 55.2 um) | clean, match | tap with the amplifier as schematic, 0.57 to 0.63 V; our own LU.b and wide-metal counts, 0 |
+| ref_filter | 30294 um2 (218.1 by 138.9 um) | clean, match | filter pole 300 to 1000 Hz; our own LU.b and wide-metal counts, 0 |
+
+The npn pair of the core is one array of 14 by 8 units, eight 3 by 3 tiles
+each with a small-side unit in the middle, inside a ring of 40 dummies and
+substrate ties (`doc/bandgap_core_layout.png`). Our own rule script
+(`scripts/layout_rules.py`) also counts 144 gaps under M1.e as worded inside
+the kit's own npn13G2 cells. We cannot change that device and the kit's deck
+passes it, so a stretch row prints the count and gates nothing. The planted
+layout fault, a filter resistor joint left out of the drawing, is caught by
+LVS of the reference filter.
 
 ## Production trim
 
@@ -125,9 +145,11 @@ SIGNOFF OPEN means that every failing item is on the list of open items
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the trim decoder onto the kit's standard cells and writes its transistor-level netlist |
+| `make` | synthesises the trim decoder onto the kit's standard cells, draws the bandgap core and the reference filter, and extracts the core |
+| `make layout` | draws the two analog cells into build/layout/ and writes the core's extracted netlist with npn self-heating off |
 | `make sim` | runs the start-up testbench at tt and prints its figures |
-| `make check` | the test command of CI: builds, runs the unit tests, then `signoff run signoff/raslo.toml` |
+| `make check` | the test command of CI: builds, runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | each block's shortest testbench at six crossings of the specification's ranges (benches/crossings.toml), outside CI |
 
 `.ci/run` installs what the checks use, runs `make check` and prints the open
 items.
@@ -148,13 +170,12 @@ items.
 
 The regulator is built at transistor level. The bandgap core and the
 reference filter are drawn, and `signoff run` on signoff/bandgap_core.toml and
-signoff/ref_filter.toml ends SIGNOFF PASS (DRC clean, LVS match). The own
-load-step rows are not met yet (worst 1.1080 V and 1.3322 V at ss_hot with
-1 us edges, from `signoff run signoff/raslo.toml`), and are listed in
-`signoff/pending`. `signoff run signoff/raslo.toml` ends SIGNOFF OPEN: the
-open items are those two rows and the parts not built yet, each listed in
-`signoff/pending` with its reason. Not built yet are the slew path and the
-smaller gate snubber, the Verilog-A model, the logic testbench and flow of the
+signoff/ref_filter.toml ends SIGNOFF PASS (DRC clean, LVS match). The load
+steps with 1 us edges hold at every corner. With 1 ns edges VOUT still peaks
+near 2.1 V, because the slew path is not built. `signoff run
+signoff/raslo.toml` ends SIGNOFF OPEN: the open items are the parts not built
+yet, each listed in `signoff/pending` with its reason. Not built yet are the
+slew path, the Verilog-A model, the logic testbench and flow of the
 trim decoder, the datasheet, and two of the four planted faults. Two planted
 faults are in place: a bleed resistor drawn a decimal place short, which the
 quiescent row catches, and a joint of the filter resistor left out of the
