@@ -159,7 +159,9 @@ items.
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit per block, and the top cell |
-| rtl/, scripts/ | the trim decoder in SystemVerilog, its Yosys script and the netlist writer |
+| rtl/ | the trim decoder in SystemVerilog |
+| layout/ | the drawing script of the bandgap core and the reference filter |
+| scripts/ | the decoder's Yosys script and netlist writer, our own layout rule script, the npn self-heating edit of the extracted core, and the layout picture |
 | benches/ | ngspice testbenches and the two command testbenches (trim, regulation) |
 | raslo/ | the production trim procedure and the bench driver |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
