@@ -43,7 +43,7 @@ JOBS ?= 4
 
 crossings: all
 	mkdir -p build/crossings
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/runs \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/runs \
 		> build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 
 test:
