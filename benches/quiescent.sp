@@ -6,13 +6,16 @@ RASLO quiescent current with no load
 
 * supplies
 * VIN rises from zero with EN low, so the run starts from the one state that has no supply.
-Vsup vsup 0 pwl(0 0 5u {vdd})
+* The ramp takes 10 us, the fastest VIN ramp of the startup testbench. With a 5 us ramp the
+* npn13G2 model stalled the timestep near VIN = 0.6 V at ss, -40 C (crossings ss_cold_high and
+* ss_bcs_cold), with the bandgap still disabled.
+Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vin 0.5
 Vlogic vlogic 0 {vddd}
 Rlogic vlogic vddd 10
 
 * enable
-Ven pinen 0 pwl(0 0 10u 0 10.001u {vddd})
+Ven pinen 0 pwl(0 0 20u 0 20.001u {vddd})
 Ren pinen en 1k
 
 * tolerance
