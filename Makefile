@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export TMPDIR := /tmp
 
-.PHONY: all logic layout netlist sim test check crossings clean
+.PHONY: all logic layout pictures netlist sim test check crossings clean
 
 all: logic layout
 
@@ -28,6 +28,12 @@ build/layout/%.gds: $(wildcard layout/*.py)
 build/extracted/bandgap_core_isothermal.spice: build/layout/bandgap_core.gds ip/bandgap_core.sp scripts/npn_isothermal.py
 	signoff extract -D isothermal= signoff/bandgap_core.toml bandgap_core --out build/extract/bandgap_core
 	$(PYTHON) scripts/npn_isothermal.py build/extracted/bandgap_core.spice $@
+
+# pictures of the drawn cells committed in doc/
+pictures: doc/bandgap_core_layout.png doc/ref_filter_layout.png
+
+doc/%_layout.png: build/layout/%.gds scripts/render_layout.py
+	$(LAYOUT_PYTHON) scripts/render_layout.py $< $@
 
 # refresh the committed copy that the testbenches simulate
 netlist: logic

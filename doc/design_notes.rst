@@ -276,6 +276,16 @@ A coarse time step misread the load step
   1.1343 V in 11 s instead of 185 s (copies of the loadstep deck). The
   testbench uses trtol=0.2.
 
+The quiescent testbench stalled at two crossings
+  At ss and -40 C with wcs passives at 2.75 V, and with bcs passives at
+  2.25 V, the timestep fell to 1.25e-18 s in an npn13G2 unit of the core
+  about 1.1 us into the 5 us VIN ramp, with EN low and the bandgap still
+  off (``make crossings``). On copies of the deck, reltol=1e-4, a 100 ns
+  step limit (5.5 min instead of seconds) and a 50 us ramp all ran through,
+  while rshunt and a smaller gmin did not. The ramp now takes 10 us, the
+  fastest VIN ramp of the startup testbench, and both crossings read
+  150.9 and 183.3 uA.
+
 bgstart read its peak before the soft start ended
   Both ramps now run until VOUT has settled (3 ms after the 10 us ramp, 4 ms
   after the 1 ms ramp). A 6 ms run at ss_cold and ff_hot rose monotonically

@@ -110,7 +110,9 @@ the tt, ss_cold and ff_hot corners, in the same `.ci/run`.
 
 The npn pair of the core is one array of 14 by 8 units, eight 3 by 3 tiles
 each with a small-side unit in the middle, inside a ring of 40 dummies and
-substrate ties (`doc/bandgap_core_layout.png`). Our own rule script
+substrate ties (`doc/bandgap_core_layout.png`). The filter's MIM plates
+cover the hv NMOS rows, with the rhigh segments below them
+(`doc/ref_filter_layout.png`). Our own rule script
 (`scripts/layout_rules.py`) also counts 144 gaps under M1.e as worded inside
 the kit's own npn13G2 cells. We cannot change that device and the kit's deck
 passes it, so a stretch row prints the count and gates nothing. The planted
@@ -147,6 +149,7 @@ SIGNOFF OPEN means that every failing item is on the list of open items
 |---|---|
 | `make` | synthesises the trim decoder onto the kit's standard cells, draws the bandgap core and the reference filter, and extracts the core |
 | `make layout` | draws the two analog cells into build/layout/ and writes the core's extracted netlist with npn self-heating off |
+| `make pictures` | renders the two drawn cells into the PNG pictures in doc/ |
 | `make sim` | runs the start-up testbench at tt and prints its figures |
 | `make check` | the test command of CI: builds, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | each block's shortest testbench at six crossings of the specification's ranges (benches/crossings.toml), outside CI |
@@ -166,7 +169,7 @@ items.
 | raslo/ | the production trim procedure and the bench driver |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | tests/ | unit tests, and planted faults in tests/faults |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossings and the pictures of the drawn cells |
 
 ## Status
 
@@ -182,7 +185,8 @@ trim decoder, the datasheet, and two of the four planted faults. Two planted
 faults are in place: a bleed resistor drawn a decimal place short, which the
 quiescent row catches, and a joint of the filter resistor left out of the
 drawing, which LVS of the reference filter catches. The crossings of the
-specification's ranges (`make crossings`) have not been run yet.
+specification's ranges (`make crossings`) and their results are in
+`doc/crossings.rst`.
 
 The design review of the plan and its fixes are in `doc/design_review.rst`,
 and every failure met while designing is in `doc/design_notes.rst`.
