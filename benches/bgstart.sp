@@ -14,7 +14,8 @@ Ren pinen en 1k
 
 * tolerance
 * As in the startup testbench, the npn13G2 model can stall the timestep at a bandgap edge with
-* reltol=1e-4 (bgstart at ff_cold, quiescent at tt). At 1e-3 the readings move by under 0.1 mV.
+* reltol=1e-4 (bgstart at ff_cold, and the quiescent testbench at tt with a 5 us VIN ramp).
+* At 1e-3 the readings move by under 0.1 mV.
 .option reltol=1e-3
 
 .control

@@ -6,9 +6,10 @@ RASLO quiescent current with no load
 
 * supplies
 * VIN rises from zero with EN low, so the run starts from the one state that has no supply.
-* The ramp takes 10 us, the fastest VIN ramp of the startup testbench. With a 5 us ramp the
-* npn13G2 model stalled the timestep near VIN = 0.6 V at ss, -40 C (crossings ss_cold_high and
-* ss_bcs_cold), with the bandgap still disabled.
+* The ramp takes 10 us, the fastest VIN ramp of the startup testbench. A 5 us ramp stalled
+* the npn13G2 model near VIN = 0.6 V at ss and -40 C, and with the looser reltol of 1e-3
+* one step of 0.5 us crossed the READY edge at ff_cold and 2.25 V and left the ON latch
+* balanced at its metastable point, drawing 104 uA more.
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vin 0.5
 Vlogic vlogic 0 {vddd}
@@ -17,11 +18,6 @@ Rlogic vlogic vddd 10
 * enable
 Ven pinen 0 pwl(0 0 20u 0 20.001u {vddd})
 Ren pinen en 1k
-
-* tolerance
-* As in the startup testbench, the npn13G2 model can stall the timestep at a bandgap edge with
-* reltol=1e-4 (bgstart at ff_cold, quiescent at tt). At 1e-3 the readings move by under 0.1 mV.
-.option reltol=1e-3
 
 .control
 save i(vsup) i(vlogic) v(vout)
