@@ -6,10 +6,7 @@ RASLO quiescent current with no load
 
 * supplies
 * VIN rises from zero with EN low, so the run starts from the one state that has no supply.
-* The ramp takes 10 us, the fastest VIN ramp of the startup testbench. A 5 us ramp stalled
-* the npn13G2 model near VIN = 0.6 V at ss and -40 C, and with the looser reltol of 1e-3
-* one step of 0.5 us crossed the READY edge at ff_cold and 2.25 V and left the ON latch
-* balanced at its metastable point, drawing 104 uA more.
+* The ramp takes 10 us, the fastest VIN ramp of the startup testbench.
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vin 0.5
 Vlogic vlogic 0 {vddd}
@@ -19,9 +16,15 @@ Rlogic vlogic vddd 10
 Ven pinen 0 pwl(0 0 20u 0 20.001u {vddd})
 Ren pinen en 1k
 
+* tolerance
+* As in the startup testbench, reltol=1e-4 can stall the npn13G2 model while the bandgap
+* starts (ff, 85 C, 2.75 V with bcs passives), and with 1e-3 and a 1 us step limit one step
+* crossed the READY edge and left the enable latch at its metastable point (ff_cold, 2.25 V).
+.option reltol=1e-3
+
 .control
 save i(vsup) i(vlogic) v(vout)
-tran 0.1u 2.2m 0 1u
+tran 0.1u 2.2m 0 0.25u
 meas tran isup avg i(vsup) from=2.0m to=2.2m
 meas tran ilogic avg i(vlogic) from=2.0m to=2.2m
 meas tran vout_idle avg v(vout) from=2.0m to=2.2m

@@ -283,8 +283,21 @@ The quiescent testbench stalled at two crossings
   off (``make crossings``). On copies of the deck, reltol=1e-4, a 100 ns
   step limit (5.5 min instead of seconds) and a 50 us ramp all ran through,
   while rshunt and a smaller gmin did not. The ramp now takes 10 us, the
-  fastest VIN ramp of the startup testbench, and both crossings read
-  150.9 and 183.3 uA.
+  fastest VIN ramp of the startup testbench.
+
+The enable latch sat at its metastable point in a transient
+  With the 10 us ramp, the new row quiescent_corners read 288.1 uA at
+  ff_cold and 2.25 V against 183.8 uA at 2.75 V (``.ci/run``). Both outputs
+  of the latch in enable_shifter stood at 1.05 V from 37 us on. One step of
+  0.5 us had crossed the rising edge of READY, and gear integration with
+  steps far longer than the latch's regeneration time holds a balanced
+  latch where it lands. The latch should keep Q low when the reset falls
+  with ARMED low. At reltol=1e-4 the npn13G2 stall came back at ff, 85 C
+  and 2.75 V with bcs passives (``make crossings``). The testbench now
+  uses the startup testbench's settings, reltol=1e-3 with a 0.25 us step
+  limit. Copies of all 23 decks of quiescent_corners (the five corners and
+  the six crossings, each at 2.25 and 2.75 V, and tt) ran through, and
+  ff_cold at 2.25 V reads 183.9 uA. Each run takes about a minute.
 
 bgstart read its peak before the soft start ended
   Both ramps now run until VOUT has settled (3 ms after the 10 us ramp, 4 ms
