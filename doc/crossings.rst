@@ -21,8 +21,10 @@ ff_wcs_hot              ff      2.75 V    85 C    wcs (1.32 V)
 The testbenches are bgloop, loopgain, psrr, noise, regulation, quiescent and
 loadstep, on the extracted bandgap core and reference filter and the other
 blocks from their schematics, without mismatch samples. The command was
-``make crossings JOBS=7``, which runs ``signoff sim benches/crossings.toml``
-with ``--samples 0`` and took 6 min 36 s on 8 cores.
+``make crossings JOBS=8``, which runs ``signoff sim benches/crossings.toml``
+with ``--samples 0`` and took 8 min 32 s on 8 cores. The quiescent testbench
+also runs at 2.25 and 2.75 V at each crossing for our own row
+quiescent_corners, 150.5 to 218.2 uA.
 
 Results
 -------
@@ -77,15 +79,22 @@ Failures and what became of them
 The quiescent testbench did not simulate at ss_cold_high and ss_bcs_cold on
 the first run of ``make crossings``. The timestep fell to 1.25e-18 s in an
 npn13G2 unit of the core about 1.1 us into the 5 us VIN ramp, while EN was
-low. The ramp now takes 10 us, the fastest VIN ramp of the startup testbench,
-and both corners read their current. The case is kept by our own row
-quiescent_corners, which runs the quiescent testbench at every sign-off corner
-at 2.25 and 2.75 V (ss_cold at 2.75 V is ss_cold_high with VDDD at 1.08 V).
+low. The ramp now takes 10 us, the fastest VIN ramp of the startup testbench.
+The case is kept by our own row quiescent_corners, which runs the quiescent
+testbench at every corner at 2.25 and 2.75 V (ss_cold at 2.75 V is
+ss_cold_high with VDDD at 1.08 V).
+
+That row then found two more faults of the testbench, both numerical. At
+ff_cold and 2.25 V a single 0.5 us step crossed the READY edge and left the
+enable latch at its metastable point, which read 288.1 uA in ``.ci/run``. At
+the sign-off reltol of 1e-4 the npn stall came back at ff_hot_low and 2.75 V.
+The testbench now has the startup testbench's reltol of 1e-3 with a 0.25 us
+step limit, and every case reads its current (Design notes, Testbenches).
 
 The quiescent current of 218.2 uA at ff_hot_low and 217.2 uA at ss_bcs_hot is
 above the typical limit, because the bias currents are set by rppd resistors and
-rise with bcs passives. We keep it as a figure of the
-datasheet, and quiescent_corners holds it under 250 uA at every corner.
+rise with bcs passives. We keep it as a figure of the datasheet, and
+quiescent_corners holds it under 250 uA at every corner.
 
 The 1 ns peak of 2.05 to 2.11 V stays on the list of open items as the slew
 path.
