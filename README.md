@@ -94,7 +94,7 @@ Our own rows, beyond the specification's:
 | Quiescent current at no load, every corner, 2.25 and 2.75 V (quiescent) | at most 250 uA | 182.3 to 182.7 uA | 218.3 uA, ff_hot at 2.25 V |
 | VDDD rejection at 100 kHz, worst of codes 0, 8 and 15 (psrr) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold |
 | Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5938 V | 0.5923 V, ss_cold |
-| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V, ss_cold |
+| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V ss_cold, 0.6023 V ss_hot |
 | Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 1.0 mV | 1.1 mV, ff_hot |
 | Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 16 nA, ff_hot |
 
