@@ -291,13 +291,13 @@ The enable latch sat at its metastable point in a transient
   of the latch in enable_shifter stood at 1.05 V from 37 us on. One step of
   0.5 us had crossed the rising edge of READY, and gear integration with
   steps far longer than the latch's regeneration time holds a balanced latch
-  where it lands. The circuit itself has no choice to make there: while
-  RESET is high Q is low and QB is the inverse of ARMED, low until the set
-  delay has run, so QB is high and holds Q low when RESET falls. The mend
-  therefore belongs in the testbench, not in the latch. At reltol=1e-4 the
-  npn13G2 stall came back at ff, 85 C and 2.75 V with bcs passives (``make
-  crossings``). The testbench now uses the startup testbench's settings,
-  reltol=1e-3 with a 0.25 us step limit. Copies of all 23 decks of
+  where it lands. Read from the netlist, the circuit has no choice there:
+  while RESET is high Q is low and QB is the inverse of ARMED, low until the
+  set delay has run, so QB is high and holds Q low when RESET falls. The
+  mend therefore belongs in the testbench, not in the latch. At reltol=1e-4
+  the npn13G2 stall came back at ff, 85 C and 2.75 V with bcs passives
+  (``make crossings``). The testbench now uses the startup testbench's
+  settings, reltol=1e-3 with a 0.25 us step limit. Copies of all 23 decks of
   quiescent_corners (the five corners and the six crossings, each at 2.25
   and 2.75 V, and tt) ran through, and ff_cold at 2.25 V reads 183.9 uA.
   Each run takes about a minute.

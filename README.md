@@ -51,8 +51,9 @@ and must stay 0 in a design.
 ## Results
 
 All figures come from one run of `.ci/run` on a clean clone of the commit
-that recorded the crossings (19 min 36 s on 8 cores with an empty HOME,
-`signoff run signoff/raslo.toml` 1038 s of it), at the corners of the
+that explained the mend of the enable latch in the design notes, after the
+crossings were recorded (24 min 19 s on 8 cores with an empty HOME, the spec
+check of `signoff run signoff/raslo.toml` 1280 s of it), at the corners of the
 specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs
 passives and npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The bandgap
 core and the reference filter run extracted (the core on Magic's netlist with
@@ -91,7 +92,7 @@ Our own rows, beyond the specification's:
 | Highest output on load steps from 10 mA to 0.1 and 0 mA, 1 us edges (loadstep) | at most 1.26 V | 1.2361 V | 1.2516 V, ss_hot |
 | Highest output on load steps, 1 ns edges (loadstep, stretch) | at most 1.5 V | 2.077 V | 2.099 V, ss_cold (unmet) |
 | Regulation over 10 mismatch samples at -40, 27 and 85 C (regulation) | 1.176 to 1.224 V | 1.1922 to 1.2036 V | tt only |
-| Quiescent current at no load, every corner, 2.25 and 2.75 V (quiescent) | at most 250 uA | 182.3 to 182.7 uA | 218.3 uA, ff_hot at 2.25 V |
+| Quiescent current at no load, every corner, 2.25 and 2.75 V (quiescent) | at most 250 uA | 182.3 to 182.4 uA | 218.3 uA, ff_hot at 2.25 V |
 | VDDD rejection at 100 kHz, worst of codes 0, 8 and 15 (psrr) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold |
 | Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5938 V | 0.5923 V, ss_cold |
 | Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V ss_cold, 0.6023 V ss_hot |
