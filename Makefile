@@ -5,9 +5,16 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export TMPDIR := /tmp
 
-.PHONY: all logic layout pictures netlist sim test check crossings clean
+.PHONY: all model logic logic-bench flow layout pictures plots netlist sim test check crossings records records-model records-edges clean
 
-all: logic layout
+all: logic layout model
+
+# Verilog-A model of the regulator; OpenVAF builds for the host CPU unless told otherwise
+model: build/model/raslo.osdi
+
+build/model/raslo.osdi: model/raslo.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
 
 # trim decoder, from RTL to a transistor-level subcircuit of the kit's cells
 logic: build/trim_decoder/trim_decoder.sp
@@ -17,6 +24,14 @@ build/trim_decoder/trim_decoder.sp: rtl/trim_decoder.sv scripts/synth_trim_decod
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/trim_decoder/
 	yosys -q -s scripts/synth_trim_decoder.ys -l build/trim_decoder/yosys.log
 	$(PYTHON) scripts/trim_netlist.py build/trim_decoder/trim_decoder.json $@
+
+# trim decoder testbench and reset test in Icarus, on the RTL and the netlist
+logic-bench: logic
+	$(PYTHON) benches/logic.py
+
+# trim decoder through the kit's OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # drawn analog cells
 layout: build/layout/bandgap_core.gds build/layout/ref_filter.gds build/extracted/bandgap_core_isothermal.spice
@@ -35,6 +50,13 @@ pictures: doc/bandgap_core_layout.png doc/ref_filter_layout.png
 doc/%_layout.png: build/layout/%.gds scripts/render_layout.py
 	$(LAYOUT_PYTHON) scripts/render_layout.py $< $@
 
+# datasheet curves from the typical runs of the testbenches
+PLOT_BENCHES = noise psrr loopgain startup loadstep model
+
+plots: all pictures
+	signoff sim signoff/raslo.toml $(PLOT_BENCHES) --corner tt -j 3 --out build/plots/runs
+	$(PYTHON) -m pip install --quiet matplotlib && $(PYTHON) scripts/plots.py build/plots/runs doc
+
 # refresh the committed copy that the testbenches simulate
 netlist: logic
 	cp build/trim_decoder/trim_decoder.sp ip/trim_decoder.sp
@@ -51,6 +73,32 @@ crossings: all
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/runs \
 		> build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
+
+# every record for the datasheet, outside CI
+records: records-model records-edges
+
+# the model at the 16 trim codes, and its noise and supply-rejection spectra, from -40 to 85 C, outside CI
+MODEL_CORNERS = tt,ss,ff
+MODEL_TEMPS = -40,-15,10,27,60,85
+MODEL_RUN = signoff sim benches/records.toml model_records --corner $(MODEL_CORNERS) --at temp=$(MODEL_TEMPS) -j 3 --out build/records/model
+
+records-model: all
+	mkdir -p build/records
+	$(MODEL_RUN) > build/records/model.log 2>&1; status=$$?; cat build/records/model.log; \
+	$(PYTHON) scripts/records_model.py build/records/model --corners=$(MODEL_CORNERS) --temps=$(MODEL_TEMPS) \
+		--command="$(MODEL_RUN)" --codes-csv=doc/records_trim.csv --spectra-csv=doc/records_spectra.csv || status=1; exit $$status
+
+# load steps at edges from 1 ns to 1 us, the record behind the datasheet's load-step limits, outside CI
+EDGE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+EDGES = 1n,10n,30n,100n,300n,1u
+EDGE_RUN = signoff sim benches/records.toml loadstep_edges --corner $(EDGE_CORNERS) --at edge=$(EDGES) -j 3 --out build/records/edges
+
+# The record is written with its failures even when a run fails, and the target still fails then.
+records-edges: all
+	mkdir -p build/records
+	$(EDGE_RUN) > build/records/edges.log 2>&1; status=$$?; cat build/records/edges.log; \
+	$(PYTHON) scripts/records_edges.py build/records/edges --corners=$(EDGE_CORNERS) --edges=$(EDGES) \
+		--command="$(EDGE_RUN)" --csv=doc/records_edges.csv || status=1; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -45,6 +45,10 @@ set dip_light = "$&dip_100ua_1us_v"
 set peak_light = "$&peak_100ua_1us_v"
 set fast_light = "$&peak_100ua_1ns_v"
 set latch_light = "$&latch_100ua"
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_100ua.txt v(vout)
 
 * VCO off
 alterparam iload=0
@@ -55,6 +59,7 @@ meas tran dip_0ua_1us_v min v(vout) from=2u to=26u
 meas tran peak_0ua_1us_v max v(vout) from=2u to=26u
 meas tran dip_0ua_1ns_v min v(vout) from=26u to=50u
 meas tran peak_0ua_1ns_v max v(vout) from=26u to=50u
+wrdata loadstep_0ua.txt v(vout)
 
 * worst of both
 let light = $dip_light

@@ -57,6 +57,10 @@ let ib = ac1.iamp_voltage
 let loop = (-iamp_current*vb - vb*vb)/(vb*vb + vamp_current*ib)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_phase
 
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_ugf find loop_phase when loop_db=0 fall=1

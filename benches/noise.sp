@@ -29,6 +29,10 @@ setplot noise1
 let vn_10k_nv = onoise_spectrum[0] * 1e9
 let f_first_hz = frequency[0]
 print f_first_hz vn_10k_nv
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn_rms_uv = onoise_total * 1e6
 print vn_rms_uv

@@ -31,6 +31,11 @@ let psrr_100k_db = -gain_100k
 let psrr_1m_db = -gain_1m
 let vreff_rejection_100k_db = -reff_100k
 print psrr_100k_db psrr_1m_db vreff_rejection_100k_db
+* curve for the datasheet
+let psrr_db = -vdb(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_vin.txt psrr_db
 alter vsup acmag=0
 alter vlogic acmag=1
 ac dec 20 10k 2meg

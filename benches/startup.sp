@@ -49,6 +49,10 @@ let pick = time gt 5.124m
 let peak_vin_dip_v = vecmax(v(vout) * pick)
 print t_settle_ms vout_peak_v
 print peak_100us_v peak_0p3us_v peak_1us_v peak_3us_v peak_10us_v peak_vin_dip_v
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_10ma.txt v(vout)
 
 * 0.1 mA: first enable and the 100 us disable
 alterparam iload=0.1m
@@ -59,5 +63,6 @@ let late = (abs(v(vout) - vout_light_v) gt 0.01 * vout_light_v) * (time gt 10u) 
 let t_settle_ms = (vecmax(late * time) - 10u) * 1e3
 let vout_peak_v = vecmax(v(vout))
 print t_settle_ms vout_peak_v
+wrdata startup_100ua.txt v(vout)
 .endc
 .end

@@ -334,3 +334,64 @@ No slew path for 1 ns edges
   and psrr testbenches at ff_cold started from an operating point with
   VOUT at zero, for a reason not found. The 1 ns peak is 2.04 to 2.10 V
   without it.
+
+Trim decoder testbench and flow
+-------------------------------
+
+The reset test saw no unknown output on the RTL
+  Icarus ignores a write to ``sel[trim]`` while TRIM is unknown, so the RTL
+  shows clean zeros where gates would give X. With the planted fault (the
+  enable test left out) the reset test found no unknown output on the RTL
+  and 30 on the synthesised netlist. Both testbenches therefore run on the
+  RTL and on the netlist with the kit's cell models.
+
+Icarus warns on the kit's cell models
+  Every cell's specify block gives a "sorry: ifnone with an edge-sensitive
+  path" line. The delays are zero and the run is unaffected, so the
+  testbench goes by the exit codes of iverilog and vvp and by its own check
+  counts, which must equal the planned number of checks.
+
+Setup repair reported a miss at floorplan
+  Before buffering, the 0.35 pF load of a ladder switch gate gave
+  -1.7 ns at the slow corner and the flow printed RSZ-0062. The later
+  repair inserts buf_8 drivers, and the routed decoder has 2.43 ns of setup
+  slack at the slow corner and 0.38 ns of hold slack at the fast one
+  (``signoff sim signoff/raslo.toml flow --corner tt``).
+
+The flow's hold slack differs from one corner at a time
+  With both corners loaded in one session, the flow reports 0.3697 ns of
+  hold slack at the fast corner, and our own timing with only the fast
+  library loaded reads 0.3808 ns on the same database and parasitics. The
+  net capacitance of the worst path differs (11.7 fF against 13.2 fF), for
+  a reason not found. The bench first printed the one-corner figure only.
+  It now reads the flow's final report too and prints the lower slack of
+  the two timings, 0.3697 ns (``make flow``, which runs the flow bench).
+
+Verilog-A model and its records
+-------------------------------
+
+The transistors' 16-code sweep stopped at a code step
+  A DC sweep that changes a trim pin takes some 300 Newton iterations from
+  the previous code, past ngspice's default limit for a sweep point. The
+  model testbench sets itl2 to 400, and its sweep follows a Gray path from
+  code 8 and back, one pin a step, and must read the same at both ends.
+
+A ragged table was reported as a value that is not a number
+  The table reader of the model testbench read a short row as a bad number,
+  which a new test of a garbled table showed. It now checks the row lengths
+  first and names them.
+
+The flow's final report repeats its power metrics
+  The first read of the flow's own final timing (6_report.json) refused the
+  file, because the flow writes some power metrics twice with different
+  values. The flow bench now takes only the two slack metrics from that
+  report, and still fails if either of them is given twice.
+
+Datasheet curves
+----------------
+
+A start-up excursion at 0.1 mA, not analysed
+  The 0.1 mA curve of the start-up testbench at tt shows VOUT at +0.104 V
+  about 5 us after EN rises and at -0.083 V about 40 us after it, before the
+  soft start (``signoff sim signoff/raslo.toml startup --corner tt``). No row
+  measures it and its cause has not been looked for. The datasheet states it.

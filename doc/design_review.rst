@@ -57,8 +57,8 @@ Figures of these runs are in the README, each with its command.
        uVrms of output noise.
      - moderate
      - Switches under 5 Ohm at ss_hot with VDDD at 1.08 V.
-     - psrr bench, VDDD rejection at 100 kHz, at code 8 and every corner.
-       The runs at codes 0 and 15 are not built yet.
+     - psrr bench, row vddd_rejection: the worst of codes 0, 8 and 15 at
+       100 kHz, at every corner.
    * - R6
      - The first block diagram put VREFF on the amplifier input that raises
        VGATE, which latches VOUT near VIN.
@@ -74,7 +74,10 @@ Figures of these runs are in the README, each with its command.
        not kept in the project) peaked at 1.283 V, so the case holds.
        The datasheet must give the slowest VCO current ramp that keeps
        VOUT under 1.26 V, or VGATE needs a dynamic pull-up.
-     - not built yet: the load-step testbench is on the pending list.
+     - loadstep bench, rows load_step_low and load_step_high (1 us edges,
+       met at every corner) and the stretch row load_step_fast (1 ns edges,
+       unmet, on the pending list as the slew path). The edge record of
+       ``make records`` gives 1 us as the shortest edge that holds.
    * - R8
      - With no load only the divider current flows, the output pole falls
        to about 1 MHz and the phase margin drops to 45 degrees or less.
@@ -92,7 +95,8 @@ Figures of these runs are in the README, each with its command.
      - minor
      - The trim procedure uses the exact ladder ratio with the switch
        resistance.
-     - trim tests at codes 0 and 15; the model bench is not built yet.
+     - trim tests at codes 0 and 15; the model bench, rows model_agreement
+       (all 16 codes) and model_trim_step, at every corner.
    * - R11
      - The noise budget left out the rhigh's own thermal noise and the
        rppd flicker noise of the divider.

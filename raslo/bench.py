@@ -68,15 +68,34 @@ def frame(setting, supply, load, code, temperature=None):
         f'.include "{ROOT}/benches/vco_model.sp"',
         f'.include "{ROOT}/benches/frame.sp"',
         f".param iload={load} {bits}",
-        f"Vsup vsup 0 {supply}",
+    ] + supplies(supply)
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    return lines
+
+
+def supplies(supply, ac=False):
+    """VIN through 0.5 Ohm, VDDD through 10 Ohm and EN high through 1 kOhm. With ac, VIN carries the AC stimulus."""
+    return [
+        f"Vsup vsup 0 dc {supply} ac {1 if ac else 0}",
         "Rsup vsup vin 0.5",
         "Vlogic vlogic 0 {vddd}",
         "Rlogic vlogic vddd 10",
         "Ven pinen 0 {vddd}",
         "Ren pinen en 1k",
     ]
-    if temperature is not None:
-        lines.append(f".temp {temperature}")
+
+
+# Trim codes in Gray order from the centre and back, so that one pin changes at each step
+GRAY_PATH = (8, 0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
+
+
+def trim_sweep(path=GRAY_PATH):
+    """Trim pins driven through 1 kOhm from the voltage of node xpath, which steps along `path` in a DC sweep of Vpath."""
+    lines = ["Vpath xpath 0 0"]
+    for bit in range(4):
+        points = ", ".join(f"{step}, {(code >> bit) & 1}" for step, code in enumerate(path))
+        lines += [f"Btrim{bit} pin{bit} 0 V={{vddd}}*pwl(v(xpath), {points})", f"Rtrim{bit} pin{bit} trim{bit} 1k"]
     return lines
 
 

@@ -1,0 +1,442 @@
+RASLO datasheet
+===============
+
+RASLO is a linear regulator hard macro on IHP SG13G2 that makes 1.200 V at
+up to 10 mA from a 2.25 to 2.75 V rail for the VCO of a radio synthesizer.
+Its output noise is that of a filtered reference. The 0.6 V bandgap tap
+passes through an on-chip RC low-pass of 3 MOhm of rhigh into about 100 pF
+(cap_cmim stacked over sg13_hv MOS capacitance, a pole near 500 Hz) before it
+reaches the error amplifier, and a divider of gain 2 sets the output. The
+divider's lower leg is a 16-step rppd ladder, so a 4-bit production trim
+moves the output by about 0.4% a step over -3% to +3%. Every capacitor is on
+chip and no external part is needed.
+
+The macro is a folded-cascode error amplifier driving a PMOS pass device, with
+cascode compensation into the folding node and 200 pF of cap_cmim on VOUT.
+The bandgap core and the reference filter are drawn and signed off from
+their extracted netlists. The other blocks are schematics with estimated
+wire loads.
+
+.. image:: datasheet_noise.png
+   :width: 48%
+.. image:: datasheet_psrr.png
+   :width: 48%
+
+The curves are made by ``make plots`` from the tt runs of the testbenches
+(``signoff sim signoff/raslo.toml noise psrr loopgain startup loadstep model
+--corner tt -j 3 --out build/plots/runs``), on transistors with the core and
+the filter extracted, except where a curve says model.
+
+Pins
+----
+
+=========== ========= =============== =================================================
+Pin         Direction Level           Function
+=========== ========= =============== =================================================
+VIN         supply    2.25 to 2.75 V  input rail
+VSS         ground    0 V             analog and control ground
+VOUT        output    1.200 V         regulated supply of the VCO, 0 to 10 mA
+VDDD        supply    1.08 to 1.32 V  supply of the trim decoder and ladder switches
+EN          input     VDDD CMOS       regulator on when high
+TRIM[3:0]   input     VDDD CMOS       trim code, 8 is the centre, higher codes give more
+=========== ========= =============== =================================================
+
+EN and TRIM[3:0] are in the VDDD domain and can be driven straight from the
+SoC's core logic. VDDD must be present for the regulator to run, because the
+enable input stage is fed from it.
+
+Operating conditions
+--------------------
+
+================================ ============== =========================================
+Condition                        Range          Note
+================================ ============== =========================================
+VIN                              2.25 to 2.75 V
+VDDD                             1.08 to 1.32 V
+Junction temperature             -40 to 85 C
+Load current                     0 to 10 mA     the VCO, 10 pF in parallel
+Load current edges               1 us or slower for 10 mA steps (see Load steps)
+Capacitance added on VOUT        none           the loop was signed off with 200 pF on chip
+                                                and the VCO's 10 pF
+TRIM[3:0]                        static         set while EN is low (see Integration)
+================================ ============== =========================================
+
+Electrical characteristics
+--------------------------
+
+Min and max are the least and greatest values over the five corners of the
+sign-off: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, slow
+MOS with worst-case passives and bipolars) and ff_cold and ff_hot (2.75 V,
+-40 and 85 C, fast MOS with best-case passives and bipolars). VDDD is 1.2 V
+at tt, 1.08 V at the ss corners and 1.32 V at the ff corners. Typ is the tt
+value. Unless a row says otherwise, each figure comes from
+``signoff run signoff/raslo.toml`` in the run of ``.ci/run`` named in the
+README, on the transistor netlist with the bandgap core and the reference
+filter extracted from their layouts (source "transistors" below). Rows marked
+"model" come from the Verilog-A model with the parameters taken at that
+corner, and rows marked "layout" from the drawn cell alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 8 8 8 8 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Testbench, source
+   * - Output at code 8
+     - 10 mA
+     - 1.1965 (ff_cold)
+     - 1.2015
+     - 1.2090 (ss_hot)
+     - V
+     - startup, transistors
+   * - Output at code 8 before trim
+     - 27 C, 2.5 V, 1 mA, 30 mismatch samples
+     - 1.1778
+     - 
+     - 1.2226
+     - V
+     - trim, transistors, tt
+   * - Output after trim
+     - 27 C, 2.5 V, 1 mA, 30 mismatch samples
+     - 1.1976
+     - 
+     - 1.2024
+     - V
+     - trim, transistors, tt
+   * - Output at the trim code
+     - 2.25 to 2.75 V, 0.1 to 10 mA, -40 to 85 C
+     - 1.1951 (ss_cold)
+     - 1.1996 to 1.2020
+     - 1.2020 (tt, 85 C)
+     - V
+     - regulation, transistors
+   * - Output at the trim code, 10 mismatch samples
+     - as above, at tt
+     - 1.1922
+     - 
+     - 1.2036
+     - V
+     - regulation, transistors, tt
+   * - Output noise
+     - 10 kHz to 1 MHz, 10 mA
+     - 24.2 (ff_cold)
+     - 28.9
+     - 33.2 (ss_hot)
+     - uVrms
+     - noise, transistors
+   * - Output noise density
+     - 10 kHz, 10 mA
+     - 46.8 (ff_cold)
+     - 54.3
+     - 65.8 (ff_hot)
+     - nV/rtHz
+     - noise, transistors
+   * - PSRR from VIN
+     - 100 kHz, 10 mA
+     - 47.6 (ff_hot)
+     - 50.4
+     - 52.7 (ss_cold)
+     - dB
+     - psrr, transistors
+   * - PSRR from VIN
+     - 1 MHz, 10 mA
+     - 33.3 (ss_hot)
+     - 34.9
+     - 35.9 (ff_cold)
+     - dB
+     - psrr, transistors
+   * - Rejection of VDDD ripple
+     - 100 kHz, 10 mA, codes 0, 8 and 15
+     - 69.9 (ss_cold)
+     - 75.2
+     - 79.5 (ff_cold)
+     - dB
+     - psrr, transistors
+   * - Loop phase margin
+     - 0.1 and 10 mA
+     - 95.7 (ff_hot, 0.1 mA)
+     - 96.9 to 98.0
+     - 99.1 (ss_cold, 10 mA)
+     - deg
+     - loopgain, transistors
+   * - Loop phase margin
+     - no load
+     - 93.7 (ff_hot)
+     - 95.2
+     - 96.8 (ss_cold)
+     - deg
+     - loopgain, transistors
+   * - Quiescent current
+     - no load, VIN and VDDD
+     - 150.6 (ss_cold, 2.25 V)
+     - 182.7
+     - 218.3 (ff_hot, 2.25 V)
+     - uA
+     - quiescent, transistors
+   * - Start-up time
+     - EN high to within 1%, 10 mA
+     - 0.99 (ff_hot)
+     - 1.32
+     - 1.58 (ss_cold)
+     - ms
+     - startup, transistors
+   * - Highest output at start-up
+     - first enable, disables of 0.3 to 100 us, 0.1 and 10 mA
+     - 
+     - 1.2019
+     - 1.2095 (ss_hot)
+     - V
+     - startup, transistors
+   * - Highest output on a VIN ramp
+     - 10 us and 1 ms ramps with EN high, 0.1 mA
+     - 
+     - 1.2019
+     - 1.2094 (ss_hot)
+     - V
+     - bgstart, transistors
+   * - Output with VDDD absent
+     - VIN up, VDDD and EN at 0 V
+     - 
+     - 1.0
+     - 1.1 (ff_hot)
+     - mV
+     - bgstart, transistors
+   * - Supply current with VDDD absent
+     - VIN up, VDDD and EN at 0 V
+     - 
+     - 0.1
+     - 16 (ff_hot)
+     - nA
+     - bgstart, transistors
+   * - Bandgap tap
+     - after a 1 ms VIN ramp
+     - 0.5985 (ff_hot)
+     - 0.6009
+     - 0.6045 (ss_hot)
+     - V
+     - bgstart, transistors
+   * - Bandgap amplifier phase margin
+     -
+     - 67.3 (ss_cold)
+     - 72.8
+     - 80.4 (ff_hot)
+     - deg
+     - bgloop, transistors
+   * - Trim step
+     - mean of 15 steps, 1 mA
+     - @@STEP_MIN
+     - @@STEP_TYP
+     - @@STEP_MAX
+     - %
+     - model, transistors
+   * - Reference filter pole
+     - drawn cell alone
+     - 458.4 (ss_cold)
+     - 497.5
+     - 689.6 (ff_hot)
+     - Hz
+     - ref_filter_pole, layout, tt, ss_cold and ff_hot
+
+.. image:: datasheet_loop.png
+   :width: 70%
+
+Model figures
+-------------
+
+The Verilog-A model ``model/raslo.va`` has the macro's pins and carries the
+trim code (the exact ladder ratio with the switch resistance), the DC output,
+the loop (DC gain, dominant pole, unity-gain frequency and zero), the supply
+feedthrough, the output noise (white and flicker) and the response to EN and
+VDDD. ``make model`` compiles it with OpenVAF into build/model/raslo.osdi.
+Its parameters are not fixed: the model testbench (``benches/model.py``)
+takes them at each corner from simulations of the blocks (the reference and
+its filter, the ladder and output capacitor, and the amplifier with the pass
+device), writes them to model_parameters.json in its run folder, and then
+runs the model and the transistor regulator at all 16 codes (1 mA, the
+corner's supply and temperature) and at 10 mA, code 8. The model is a
+design aid: every row of the specification is judged on transistors, and the
+model's own rows are the two below.
+
+@@MODEL_TABLE
+
+.. image:: datasheet_trim.png
+   :width: 70%
+
+Records from the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make records`` runs the model, with its parameters taken at each setting,
+at 16 codes, and its noise and supply-rejection spectra (10 Hz to 10 MHz,
+10 mA, code 8), at tt, ss (2.25 V, slow MOS, wcs passives) and ff (2.75 V,
+fast MOS, bcs passives) and at -40, -15, 10, 27, 60 and 85 C. Its command is
+``signoff sim benches/records.toml model_records --corner tt,ss,ff --at
+temp=-40,-15,10,27,60,85 -j 3 --out build/records/model``, and
+``scripts/records_model.py`` writes every run, a failed one too, to
+``doc/records_trim.csv`` (the 16 outputs with the figures) and
+``doc/records_spectra.csv``. @@RECORDS_SUMMARY
+
+Load steps
+----------
+
+The VCO's current must change with edges of 1 us or slower. With such edges
+the output stays within 1.14 to 1.26 V at every corner for steps between 10 mA
+and 0.1 mA and between 10 mA and no load (loadstep, transistors).
+
+============================== ============ ================ ================
+Step, edge                     Limit        tt               Worst
+============================== ============ ================ ================
+to 10 mA, 1 us edge (dip)      at least     1.1642 V         1.1573 V ff_hot
+                               1.14 V
+from 10 mA, 1 us edge (peak)   at most      1.2361 V         1.2516 V ss_hot
+                               1.26 V
+to 10 mA, 1 ns edge (dip)      none         0.898 V          0.862 V ff_hot
+from 10 mA, 1 ns edge (peak)   1.5 V,       2.077 V          2.099 V ss_cold
+                               unmet
+============================== ============ ================ ================
+
+With 1 ns edges the loop cannot follow and VOUT peaks near 2.1 V when the VCO
+turns off, which is above what a 1.2 V VCO may see. A VCO that can switch its
+current that fast needs a slower current ramp in its own bias. The record behind
+these limits is ``make records`` (the part ``make records-edges``), which
+runs the load-step testbench with edges of 1, 10, 30, 100 and 300 ns and 1 us
+at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim
+benches/records.toml loadstep_edges --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at edge=1n,10n,30n,100n,300n,1u -j 3 --out build/records/edges``) and
+writes ``doc/records_edges.csv``, one line a run:
+
+============ ============================ ============================ ============
+Edge         Lowest dip, corner           Highest peak, corner         Holds
+============ ============================ ============================ ============
+1 ns         0.8622 V ff_hot              2.0992 V ss_cold             no
+10 ns        0.8745 V ff_hot              2.0577 V ss_hot              no
+30 ns        0.9677 V ss_hot              1.8956 V ss_hot              no
+100 ns       1.0611 V ff_hot              1.3658 V ss_hot              no
+300 ns       1.1180 V ff_hot              1.2906 V ss_hot              no
+1 us         1.1573 V ff_hot              1.2516 V ss_hot              yes
+============ ============================ ============================ ============
+
+1 us is the shortest edge of the record that holds 1.14 to 1.26 V at every
+corner, so it is the slowest VCO current ramp the datasheet requires; edges
+between 300 ns and 1 us were not run. All 30 runs gave figures.
+
+.. image:: datasheet_loadstep.png
+   :width: 70%
+
+Mode changes
+------------
+
+EN high starts the regulator. The bandgap and its amplifier start first, and
+once the enable logic reads the bias ready, the gate of the pass device is
+released and VREFF rises through the 500 Hz filter, so every start is a soft
+start and VOUT follows VREFF to 1.2 V without overshoot. VOUT is within 1% of
+its final value 1.0 to 1.6 ms after EN rises.
+
+.. image:: datasheet_startup.png
+   :width: 70%
+
+At 0.1 mA the start-up testbench at tt (``signoff sim signoff/raslo.toml
+startup --corner tt``, the curve above) also shows a short excursion before
+the soft start: VOUT reaches +0.104 V about 5 us after EN rises and
+-0.083 V about 40 us after it, each for some 10 us. No row measures it,
+its cause has not been analysed, and the other corners were not examined
+for it. At 10 mA it does not appear. A VCO that must not see its supply
+move while disabled should be held in reset until VOUT has settled.
+
+EN low turns the pass device off (its gate is pulled to VIN), holds VREFF at
+VSS and stops the bandgap. VOUT then falls with the VCO's current and the
+25 uA bleed. After EN falls, the regulator does not restart until VREFF has
+been below about 30 mV for about 120 us, even if EN returns sooner. A
+disable of any length, 0.3 us to 100 us included, is then followed by a full
+soft start, and VOUT stays below 1.21 V at every corner.
+
+A VIN ramp with EN high (10 us and 1 ms ramps were simulated) also gives a
+soft start, with VOUT at most 1.21 V. With VDDD absent the regulator stays
+off whatever EN does: VOUT stays near 1 mV and the macro draws at most 16 nA
+from VIN.
+
+Trim procedure
+--------------
+
+The trim is set once on the tester. The output is read at code 8 with 2.5 V
+on VIN, 1 mA of load and the part at 27 C, and ``python3 -m raslo.trim
+READING`` prints the code and the output it predicts. The procedure uses the
+exact ratio of the drawn ladder (R_top 12 kOhm, R_fix 11.328 kOhm, 16 steps of
+96 Ohm and a 3 Ohm switch), so its prediction holds to within 0.05 mV of the
+simulated output. The code is then held in the SoC's own non-volatile
+storage and driven onto TRIM[3:0].
+
+Over the 30 mismatch samples of the trim testbench (tt, ``signoff run
+signoff/raslo.toml``), the output at code 8 spread from 1.1778 to 1.2226 V,
+and every sample trimmed to within 2.44 mV (0.20%) of 1.200 V, against the
+specification's 0.5%. No sample missed. Held at its code over 2.25 to 2.75 V,
+0.1 to 10 mA and -40 to 85 C, the worst of 10 samples read 1.1922 to
+1.2036 V.
+
+Integration
+-----------
+
+VCO load
+  The loop was signed off with the VCO modelled as 10 pF in parallel with a
+  conductance that draws the load current at 1.2 V, from 0 to 10 mA. A VCO
+  with more capacitance on its supply pin adds to the 200 pF on chip and
+  lowers the output pole, so more than 10 pF must be checked with the
+  loop-gain testbench first.
+
+Decoupling
+  No external capacitor is needed or wanted on VOUT. VIN should be a clean
+  analog rail. Its ripple is rejected by 47 dB or more at 100 kHz and 33 dB
+  or more at 1 MHz. The testbenches feed VIN through 0.5 Ohm.
+
+VDDD domain
+  EN and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
+  the ladder directly, so VDDD ripple reaches VOUT through the switch
+  resistance. It is rejected by 70 dB or more at 100 kHz. Set the trim
+  while EN is low. A change of TRIM[3:0] with EN high was not simulated in
+  transient: the model and trim testbenches step the code in DC sweeps only,
+  and a jump across the range moves the DC output by up to 6%.
+
+Routing
+  VOUT should leave the macro on a wide strap to the VCO, and the VCO's
+  ground should return to VSS. No VIN or digital wiring should cross the
+  reference filter.
+
+Trim decoder
+------------
+
+TRIM[3:0] and EN reach a one-hot decoder of the kit's standard cells
+(``rtl/trim_decoder.sv``, synthesised by Yosys) in the VDDD domain, which
+drives the 16 ladder switches. With EN low every switch select is low.
+
+Its self-checking testbench (``benches/logic.py``, Icarus) drives every
+combination of EN and TRIM[3:0] and compares the 16 selects with a reference
+model of the decoder, on the RTL and on the synthesised netlist with the
+kit's cell models. The reset test starts with EN low and TRIM unknown, then
+applies known inputs and fails on any unknown output. @@LOGIC_FIGURES
+
+The decoder also goes through the kit's stock OpenROAD flow
+(``benches/flow.py``, ``make flow``) with a constraint file of our own: the
+inputs are timed against a virtual clock of 10 ns, 4 ns of input delay and
+2 ns of output delay, 0.35 pF on each select and a 5% derate, at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. @@FLOW_FIGURES
+The flow's layout is not part of the macro's drawn core; it shows that the
+decoder closes in the kit's cells.
+
+Drawn core
+----------
+
+The bandgap core (8277.7 um2, 150.0 by 55.2 um) and the reference filter
+(30294 um2, 218.1 by 138.9 um) are drawn from the kit's PCells and pass the
+kit's DRC and LVS with Magic and Netgen at tt, ss_cold and ff_hot
+(``signoff run signoff/bandgap_core.toml`` and ``signoff/ref_filter.toml``).
+The npn pair of the core is one common-centroid array of 14 by 8 units in a
+ring of dummies, and the filter's MIM plates lie over the hv NMOS rows.
+
+.. image:: bandgap_core_layout.png
+   :width: 48%
+.. image:: ref_filter_layout.png
+   :width: 48%

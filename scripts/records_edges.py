@@ -1,0 +1,185 @@
+"""Write the load-step edge record from a run of benches/records.toml and pick the shortest edge that holds."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+BENCH = "loadstep_edges"
+DIP_ROW = "edge_step_low"
+PEAK_ROW = "edge_step_high"
+
+# limits of the load_step_low and load_step_high rows in signoff/raslo.toml
+DIP_MIN_V = 1.14
+PEAK_MAX_V = 1.26
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+FAILURE = re.compile(r"error|abort|too small|panic|doanalyses|singular|not converge", re.IGNORECASE)
+
+
+class RecordError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise RecordError(f"not a number: {text}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
+
+
+def key(seconds):
+    return float(f"{seconds:.6g}")
+
+
+def read_values(path):
+    """Dip and peak of every run in spec/values.csv, keyed by corner and edge."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise RecordError(f"{path}: no header row,where,value")
+
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) < 3:
+            raise RecordError(f"{path}:{number}: {len(line)} fields")
+        row, where, text = line[:3]
+        if row not in (DIP_ROW, PEAK_ROW):
+            continue
+        match = re.fullmatch(r"(\S+) edge=(\S+)", where)
+        if not match:
+            raise RecordError(f"{path}:{number}: no corner and edge in '{where}'")
+        try:
+            edge = spice_number(match.group(2))
+            value = float(text)
+        except (RecordError, ValueError):
+            raise RecordError(f"{path}:{number}: garbled line: {','.join(line)}") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: {row} is not finite")
+        place = (row, match.group(1), key(edge))
+        if place in values:
+            raise RecordError(f"{path}:{number}: second value of {row} at {where}")
+        values[place] = value
+    return values
+
+
+def failure_reason(run_log):
+    try:
+        text = Path(run_log).read_text(errors="replace")
+    except OSError:
+        return "no run log"
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            return line.strip()
+    return "no value printed"
+
+
+def judge(values, corners, edges, runs):
+    """One record a run, in the order of the corners and edges given."""
+    records = []
+    for text in edges:
+        edge = spice_number(text)
+        for corner in corners:
+            dip = values.get((DIP_ROW, corner, key(edge)))
+            peak = values.get((PEAK_ROW, corner, key(edge)))
+            record = {"corner": corner, "edge": text, "edge_s": edge, "dip_v": dip, "peak_v": peak}
+            if dip is None or peak is None:
+                folder = Path(runs) / "spec" / BENCH / f"{corner}_edge_{text}"
+                record["status"] = "failed"
+                record["note"] = failure_reason(folder / "run.log")
+            else:
+                problems = []
+                if dip < DIP_MIN_V:
+                    problems.append("dip low")
+                if peak > PEAK_MAX_V:
+                    problems.append("peak high")
+                record["status"] = " and ".join(problems) or "pass"
+                record["note"] = ""
+            records.append(record)
+    return records
+
+
+def worst(records, edge_s):
+    """Lowest dip and highest peak at one edge, each with its corner, over the runs that gave values."""
+    measured = [record for record in records if record["edge_s"] == edge_s and record["status"] != "failed"]
+    if not measured:
+        return None, None
+    dip = min(measured, key=lambda record: record["dip_v"])
+    peak = max(measured, key=lambda record: record["peak_v"])
+    return (dip["dip_v"], dip["corner"]), (peak["peak_v"], peak["corner"])
+
+
+def shortest_edge(records):
+    """Shortest edge from which every longer edge also holds at every corner, or None."""
+    edges = sorted({record["edge_s"] for record in records})
+    holds = {edge: all(record["status"] == "pass" for record in records if record["edge_s"] == edge) for edge in edges}
+    answer = None
+    for edge in reversed(edges):
+        if not holds[edge]:
+            break
+        answer = edge
+    return answer
+
+
+def write_csv(path, records, command):
+    with Path(path).open("w", newline="") as handle:
+        handle.write(f"# generated by scripts/records_edges.py from the run of: {command}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "edge", "dip_v", "peak_v", "status", "note"])
+        for record in records:
+            dip = "" if record["dip_v"] is None else f"{record['dip_v']:.4f}"
+            peak = "" if record["peak_v"] is None else f"{record['peak_v']:.4f}"
+            writer.writerow([record["corner"], record["edge"], dip, peak, record["status"], record["note"]])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="the --out folder of signoff sim")
+    parser.add_argument("--corners", required=True, help="corners of the run, with commas between them")
+    parser.add_argument("--edges", required=True, help="edges of the run, with commas between them")
+    parser.add_argument("--command", required=True, help="the command of the run, for the record's first line")
+    parser.add_argument("--csv", type=Path, required=True)
+    arguments = parser.parse_args(argv)
+    corners = arguments.corners.split(",")
+    edges = arguments.edges.split(",")
+
+    try:
+        values = read_values(arguments.runs / "spec" / "values.csv")
+        records = judge(values, corners, edges, arguments.runs)
+    except RecordError as error:
+        print(f"records_edges: {error}", file=sys.stderr)
+        return 1
+    write_csv(arguments.csv, records, arguments.command)
+
+    # summary
+    for text in edges:
+        dip, peak = worst(records, spice_number(text))
+        failed = [record["corner"] for record in records if record["edge"] == text and record["status"] == "failed"]
+        parts = []
+        if dip:
+            parts.append(f"dip {dip[0]:.4f} V ({dip[1]}), peak {peak[0]:.4f} V ({peak[1]})")
+        if failed:
+            parts.append(f"failed at {' and '.join(failed)}")
+        print(f"edge {text}: {', '.join(parts)}")
+    answer = shortest_edge(records)
+    names = {record["edge_s"]: record["edge"] for record in records}
+    print(f"shortest_passing_edge = {names[answer] if answer is not None else 'none'}")
+
+    if any(record["status"] == "failed" for record in records):
+        print("records_edges: some runs gave no value", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,8 +11,11 @@ over a range of -3% to +3%.
 Every block is a hand-written SPICE subcircuit on the kit's devices, simulated
 in ngspice. The bandgap core and the reference filter are drawn from the kit's
 PCells and run extracted in every testbench of the regulator; the other blocks
-are simulated from their schematics. The Verilog-A model, the logic testbench
-and flow of the trim decoder, and the datasheet are not built yet (see Status).
+are simulated from their schematics. A Verilog-A model with the macro's pins,
+its parameters taken from the blocks at each corner, agrees with the
+transistors at all 16 trim codes. The trim decoder has a self-checking
+testbench and a reset test in Icarus and goes through the kit's OpenROAD flow.
+`doc/datasheet.rst` is what an SoC team reads before it places RASLO.
 
 ## Block diagram
 
@@ -51,55 +54,25 @@ and must stay 0 in a design.
 ## Results
 
 All figures come from one run of `.ci/run` on a clean clone of the commit
-that explained the mend of the enable latch in the design notes, after the
-crossings were recorded (24 min 19 s on 8 cores with an empty HOME, the spec
-check of `signoff run signoff/raslo.toml` 1280 s of it), at the corners of the
-specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs
-passives and npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The bandgap
-core and the reference filter run extracted (the core on Magic's netlist with
-npn self-heating off); every other block runs from its schematic. The last
-column gives the worst value of all corners with the corner that made it.
-Trim rows run 30 mismatch samples at tt.
+that added the Verilog-A model and the trim decoder's benches (@@CI_TIME on
+8 cores with an empty HOME), at the corners of the specification: tt (2.5 V,
+27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs passives and npn),
+ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The last column but one gives
+the worst value of all corners with the corner that made it. Trim rows run
+30 mismatch samples at tt.
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 28.9 uVrms | 33.2 uVrms, ss_hot | met |
-| Output after trim, 27 C, 2.5 V, 1 mA (trim) | 1.194 to 1.206 V | 1.1976 to 1.2024 V over 30 samples | same | met |
-| Lowest output at the trim code, 2.25 to 2.75 V, 0.1 to 10 mA (regulation) | at least 1.176 V | 1.1996 V (-40 C) | 1.1951 V, ss_cold | met |
-| Highest output at the trim code (regulation) | at most 1.224 V | 1.2020 V (85 C) | 1.2020 V, tt at 85 C | met |
-| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 96.9 deg | 95.7 deg, ff_hot at 0.1 mA | met |
-| Loop phase margin with no load (loopgain) | at least 45 deg | 95.2 deg | 93.7 deg, ff_hot | met |
-| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 50.4 dB | 47.6 dB, ff_hot | met |
-| Start-up from enable to within 1%, 10 mA (startup) | at most 3 ms | 1.32 ms | 1.58 ms, ss_cold | met |
-| Quiescent current at no load (quiescent) | at most 200 uA | 182.7 uA | tt only | met |
-| Output at code 8 under 10 mA, typical (startup) | 1.194 to 1.206 V | 1.2015 V | tt only | met |
-| Output at code 8 under 10 mA, all corners (startup) | 1.164 to 1.236 V | 1.2015 V | 1.1965 V ff_cold, 1.2090 V ss_hot | met |
-| Highest output from enable and after disables of 0.3 us to 100 us, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2095 V, ss_hot | met |
-| Highest output on 10 us and 1 ms VIN ramps with EN high, until settled (bgstart) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot | met |
-| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | met |
-| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.8 deg | 67.3 deg, ss_cold | met |
-| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 54.3 nV/rtHz | 65.8 nV/rtHz, ff_hot | met |
-| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 34.9 dB | 33.3 dB, ss_hot | met |
-| Output at code 8 before trim (trim, stretch) | printed | 1.1778 to 1.2226 V | tt only | printed |
-| Model against transistors, 16 codes | at most 3 mV | | | not built |
-| Logic testbench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | not built |
+The source column says what each figure was simulated on. "Extracted core"
+means the whole regulator as transistors, with the bandgap core and the
+reference filter from their extracted layouts and every other block from its
+schematic with estimated wire loads (the core on Magic's netlist with npn
+self-heating off). "Model" rows compare the Verilog-A model, with its
+parameters taken from the blocks' schematics at the same corner, with the
+regulator's schematic. The logic rows run the decoder's RTL and its
+synthesised netlist; the flow rows its routed layout from the flow.
 
-Our own rows, beyond the specification's:
+@@RESULTS_TABLE
 
-| Row | Limit | tt | Worst, where |
-|---|---|---|---|
-| Lowest output on load steps to 10 mA from 0.1 and 0 mA, 1 us edges (loadstep) | at least 1.14 V | 1.1642 V | 1.1573 V, ff_hot |
-| Highest output on load steps from 10 mA to 0.1 and 0 mA, 1 us edges (loadstep) | at most 1.26 V | 1.2361 V | 1.2516 V, ss_hot |
-| Highest output on load steps, 1 ns edges (loadstep, stretch) | at most 1.5 V | 2.077 V | 2.099 V, ss_cold (unmet) |
-| Regulation over 10 mismatch samples at -40, 27 and 85 C (regulation) | 1.176 to 1.224 V | 1.1922 to 1.2036 V | tt only |
-| Quiescent current at no load, every corner, 2.25 and 2.75 V (quiescent) | at most 250 uA | 182.3 to 182.4 uA | 218.3 uA, ff_hot at 2.25 V |
-| VDDD rejection at 100 kHz, worst of codes 0, 8 and 15 (psrr) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold |
-| Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5938 V | 0.5923 V, ss_cold |
-| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V ss_cold, 0.6023 V ss_hot |
-| Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 1.0 mV | 1.1 mV, ff_hot |
-| Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 16 nA, ff_hot |
-
-## Drawn blocks
+## Drawn blocks## Drawn blocks
 
 The bandgap core and the reference filter are drawn by `layout/draw.py`
 (`make layout`) from the kit's PCells and signed off on their own, each with
@@ -141,7 +114,10 @@ exit code 2.
 ## Building and checking
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, Yosys with
-read_slang, Python 3 with pytest, and the sign-off command `signoff`. The
+read_slang, Icarus Verilog, OpenVAF, the kit's OpenROAD flow in `$FLOW_HOME`,
+KLayout's Python module in `$PYTHON_EXE`, Python 3 with numpy and pytest
+(matplotlib for `make plots`), and the sign-off command `signoff`, which the
+project needs and does not contain. The
 sign-off judges every row of the specification over the corners and mismatch
 samples. Its last line is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every failing item is on the list of open items
@@ -149,11 +125,16 @@ SIGNOFF OPEN means that every failing item is on the list of open items
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the trim decoder onto the kit's standard cells, draws the bandgap core and the reference filter, and extracts the core |
+| `make` | synthesises the trim decoder onto the kit's standard cells, draws the bandgap core and the reference filter, extracts the core, and compiles the Verilog-A model |
+| `make model` | compiles `model/raslo.va` with OpenVAF into build/model/raslo.osdi |
+| `make logic-bench` | the decoder's self-checking testbench and reset test in Icarus, on the RTL and the netlist |
+| `make flow` | the decoder through the kit's OpenROAD flow into build/flow, timed at the slow and fast corners |
 | `make layout` | draws the two analog cells into build/layout/ and writes the core's extracted netlist with npn self-heating off |
 | `make pictures` | renders the two drawn cells into the PNG pictures in doc/ |
 | `make sim` | runs the start-up testbench at tt and prints its figures |
 | `make check` | the test command of CI: builds, runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make plots` | runs the noise, psrr, loopgain, startup, loadstep and model testbenches at tt and draws the datasheet's curves into doc/ (about 5 minutes) |
+| `make records` | the model at 16 codes with its spectra from -40 to 85 C, and the load steps at edges from 1 ns to 1 us, written to doc/records_*.csv with their failures, outside CI (about 7 minutes) |
 | `make crossings` | each block's shortest testbench at six crossings of the specification's ranges (benches/crossings.toml), outside CI |
 
 `.ci/run` installs what the checks use, runs `make check` and prints the open
@@ -164,31 +145,31 @@ items.
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit per block, and the top cell |
+| model/ | the Verilog-A model of the macro |
 | rtl/ | the trim decoder in SystemVerilog |
+| flow/ | the decoder's settings and constraints for the kit's OpenROAD flow, and our own timing script |
 | layout/ | the drawing script of the bandgap core and the reference filter |
-| scripts/ | the decoder's Yosys script and netlist writer, our own layout rule script, the npn self-heating edit of the extracted core, and the layout picture |
-| benches/ | ngspice testbenches and the two command testbenches (trim, regulation) |
-| raslo/ | the production trim procedure and the bench driver |
+| scripts/ | the decoder's Yosys script and netlist writer, our own layout rule script, the npn self-heating edit of the extracted core, the layout picture, the datasheet's curves and the record writers |
+| benches/ | ngspice testbenches, the command testbenches (trim, regulation, model, logic, flow) and the records' testbenches |
+| raslo/ | the production trim procedure, the bench driver and the model testbench's readings |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | tests/ | unit tests, and planted faults in tests/faults |
-| doc/ | the design review, the design notes, the crossings and the pictures of the drawn cells |
+| doc/ | the datasheet with its curves and records, the design review, the design notes, the crossings and the pictures of the drawn cells |
 
 ## Status
 
-The regulator is built at transistor level. The bandgap core and the
-reference filter are drawn, and `signoff run` on signoff/bandgap_core.toml and
-signoff/ref_filter.toml ends SIGNOFF PASS (DRC clean, LVS match). The load
-steps with 1 us edges hold at every corner. With 1 ns edges VOUT still peaks
-near 2.1 V, because the slew path is not built. `signoff run
-signoff/raslo.toml` ends SIGNOFF OPEN: the open items are the parts not built
-yet, each listed in `signoff/pending` with its reason. Not built yet are the
-slew path, the Verilog-A model, the logic testbench and flow of the
-trim decoder, the datasheet, and two of the four planted faults. Two planted
-faults are in place: a bleed resistor drawn a decimal place short, which the
-quiescent row catches, and a joint of the filter resistor left out of the
-drawing, which LVS of the reference filter catches. The crossings of the
-specification's ranges (`make crossings`) and their results are in
-`doc/crossings.rst`.
+Every part of the specification is built. `signoff run` ends SIGNOFF PASS on
+signoff/bandgap_core.toml and signoff/ref_filter.toml, and @@RASLO_VERDICT on
+signoff/raslo.toml. The one open item in `signoff/pending` is the slew path:
+with 1 ns load edges VOUT peaks at 2.0991 V (ss_cold) against the stretch
+row's 1.5 V, and three recorded attempts (doc/design_notes.rst, "No slew path
+for 1 ns edges") did not reach it, so the datasheet requires load edges of
+1 us or slower. The four planted faults are [[fault]] entries, and each is
+caught: a bleed resistor drawn a decimal place short (quiescent), trim steps
+drawn half as wide (the model's trim step, model_trim_step), a joint of the
+filter resistor left out of the drawing (LVS of the reference filter) and a
+decoder that ignores EN (logic_bench). The crossings of the specification's
+ranges (`make crossings`) and their results are in `doc/crossings.rst`.
 
 The design review of the plan and its fixes are in `doc/design_review.rst`,
 and every failure met while designing is in `doc/design_notes.rst`.
