@@ -36,8 +36,11 @@ flow:
 # drawn analog cells
 layout: build/layout/bandgap_core.gds build/layout/ref_filter.gds build/extracted/bandgap_core_isothermal.spice
 
+# The kit's cell library writes its preprocessed code to one fixed name in the temporary folder,
+# so each drawing gets a folder of its own for make -j.
 build/layout/%.gds: $(wildcard layout/*.py)
-	$(LAYOUT_PYTHON) layout/draw.py build/layout $*
+	mkdir -p $(CURDIR)/build/layout/tmp/$*
+	TMPDIR=$(CURDIR)/build/layout/tmp/$* $(LAYOUT_PYTHON) layout/draw.py build/layout $*
 
 # Magic's netlist of the core with npn self-heating off, see scripts/npn_isothermal.py
 build/extracted/bandgap_core_isothermal.spice: build/layout/bandgap_core.gds ip/bandgap_core.sp scripts/npn_isothermal.py

@@ -5,6 +5,8 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
+
 from raslo import bench, measure
 
 AGREEMENT_LOAD = "1m"
@@ -16,6 +18,12 @@ NOISE_SWEEP = f"dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
 LATCH_LIMIT = 1e-8
 # The sweep ends at code 8, where it started, and must read the same there.
 RETURN_LIMIT = 1e-5
+# Codes stepped in time: each held for 20 us, some 40 time constants of the loop at its slowest
+# corner, and read at the end of its hold, where it must have moved less than 1 uV in the last 5 us.
+DWELL = 20e-6
+EDGE = 20e-9
+SETTLE_WINDOW = 5e-6
+SETTLE_LIMIT = 1e-6
 
 TABLES = ["set wr_vecnames", "set wr_singlescale"]
 SELECTS = " ".join(f"sel{index}" for index in range(16))
@@ -211,15 +219,55 @@ def codes(setting, name, device, extra):
     return {code: float(vout) for code, vout in zip(bench.GRAY_PATH, readings["vout_v"])}
 
 
+def stepped_codes(setting, extra):
+    """VOUT of the transistors at the 16 codes at 1 mA, with the trim pins stepped along the Gray path in time."""
+    deck = ["RASLO output at the 16 trim codes stepped in time, transistors",
+            *includes(setting, f"{bench.ROOT}/benches/vco_model.sp", f"{bench.ROOT}/ip/raslo.sp"),
+            f".param iload={AGREEMENT_LOAD}",
+            *bench.supplies("{vdd}"), *bench.trim_steps(DWELL, EDGE), TRANSISTORS,
+            "Xvco vout 0 vco_model iload={iload}", *extra,
+            ".control", *TABLES,
+            "save v(vout) vlatch#branch",
+            f"tran 10n {len(bench.GRAY_PATH) * DWELL:.9g} 0 1u",
+            "let vout_v = v(vout)",
+            "let latch_a = abs(i(vlatch))",
+            "wrdata codes_steps.txt vout_v latch_a",
+            ".endc"]
+    bench.run(deck, setting["dir"], "codes_steps")
+    readings = measure.table(Path(setting["dir"]) / "codes_steps.txt", ["time", "vout_v", "latch_a"])
+    ends = [(step + 1) * DWELL - EDGE for step in range(len(bench.GRAY_PATH) - 1)] + [len(bench.GRAY_PATH) * DWELL]
+    if readings["time"][-1] < ends[-1] * (1 - 1e-9):
+        raise bench.BenchError(f"the stepped run stopped at {readings['time'][-1]:.4g} s")
+    vout = []
+    for step, end in enumerate(ends):
+        settled, earlier = np.interp([end, end - SETTLE_WINDOW], readings["time"], readings["vout_v"])
+        if abs(settled - earlier) > SETTLE_LIMIT:
+            raise bench.BenchError(f"code {bench.GRAY_PATH[step]} moved {1e6 * abs(settled - earlier):.3g} uV "
+                                   f"in the last {1e6 * SETTLE_WINDOW:g} us of its hold")
+        latch = np.interp(end, readings["time"], readings["latch_a"])
+        if latch > LATCH_LIMIT:
+            raise bench.BenchError(f"the latch source carries {latch:.3g} A at code {bench.GRAY_PATH[step]}, "
+                                   "so the held state is not the circuit's own")
+        vout.append(float(settled))
+    if abs(vout[0] - vout[-1]) > RETURN_LIMIT:
+        raise bench.BenchError(f"the stepped run reads {vout[0]:.6f} V and {vout[-1]:.6f} V at code 8")
+    return dict(zip(bench.GRAY_PATH, vout))
+
+
 def transistor_codes(setting):
+    """The stepped run first, plain and then from the running state's design values. At cold corners
+    the DC sweep needs gmin stepping at most codes and takes minutes; it stays as the fallback."""
     latch = [f"Vlatch {bench.LATCH} vin 0"]
-    try:
-        return codes(setting, "transistors", TRANSISTORS, latch)
-    except bench.BenchError as first:
+    running = latch + [bench.RUNNING]
+    failures = []
+    for attempt in (lambda: stepped_codes(setting, latch), lambda: stepped_codes(setting, running),
+                    lambda: codes(setting, "transistors", TRANSISTORS, latch),
+                    lambda: codes(setting, "transistors", TRANSISTORS, running)):
         try:
-            return codes(setting, "transistors", TRANSISTORS, latch + [bench.RUNNING])
-        except bench.BenchError as second:
-            raise bench.BenchError(f"{first}; from the running state's design values: {second}") from None
+            return attempt()
+        except bench.BenchError as error:
+            failures.append(str(error))
+    raise bench.BenchError("; ".join(failures))
 
 
 def dynamic(setting, name, device, extra, loop_lines):

@@ -396,9 +396,11 @@ VDDD domain
   EN and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
   the ladder directly, so VDDD ripple reaches VOUT through the switch
   resistance. It is rejected by 70 dB or more at 100 kHz. Set the trim
-  while EN is low. A change of TRIM[3:0] with EN high was not simulated in
-  transient: the model and trim testbenches step the code in DC sweeps only,
-  and a jump across the range moves the DC output by up to 6%.
+  while EN is low. A change of TRIM[3:0] with EN high is not characterised:
+  the model testbench steps the transistors' code one pin at a time with
+  20 ns edges at 1 mA, but reads only the settled output at the end of each
+  20 us hold, and no row measures the output between codes. A jump across
+  the range moves the DC output by up to 6%.
 
 Routing
   VOUT should leave the macro on a wide strap to the VCO, and the VCO's

@@ -236,6 +236,13 @@ Yosys found undriven nets after mapping
 Layout rule script
 ------------------
 
+Two drawings at once removed each other's cell code
+  ``make -j4`` stopped in one of the two drawing scripts with a missing
+  via_stack_code_pre.py in /tmp. The kit's cell library writes its
+  preprocessed code to that fixed name in the temporary folder and deletes
+  it after loading, so two drawings at once race. Each drawing now runs
+  with a temporary folder of its own under build/layout/tmp.
+
 The wide-metal check found nothing at first
   With shielding on, the wide line's own edge shielded every gap beside it,
   so the check found no violation even in its failing test layouts. It now
@@ -375,6 +382,22 @@ The transistors' 16-code sweep stopped at a code step
   the previous code, past ngspice's default limit for a sweep point. The
   model testbench sets itl2 to 400, and its sweep follows a Gray path from
   code 8 and back, one pin a step, and must read the same at both ends.
+
+The cold corners' 16-code sweep made CI run past 30 minutes
+  A clean-clone CI run took 30 min 2 s. At ss_cold and ff_cold the DC
+  sweep of the transistors fell back to gmin stepping at 9 and 3 of its 16
+  code steps, and the model testbench took 7.5 and about 5 minutes there.
+  Sweeping the trim pins in quarter and tenth steps did not help (ss_cold
+  working decks: 11 and 12 gmin fallbacks, 405 s at tenth steps against
+  249 s at whole steps), so the fault is at the logic threshold, not in the
+  size of the step. The testbench now steps the trim pins in time, each code
+  held 20 us with 20 ns edges, and reads each code at the end of its hold,
+  where it must have moved less than 1 uV in the last 5 us. At ss_cold this
+  took 53 s and read the same codes as the DC sweep to 0.7 uV. With 200 ns
+  and 2 us edges the stepped run stopped with "timestep too small" at a
+  code change, and at ff_cold its operating point needs the running state's
+  design values (working decks at each corner). The DC sweep stays as the
+  fallback after both stepped runs.
 
 A ragged table was reported as a value that is not a number
   The table reader of the model testbench read a short row as a bad number,

@@ -92,7 +92,20 @@ GRAY_PATH = (8, 0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
 
 def trim_sweep(path=GRAY_PATH):
     """Trim pins driven through 1 kOhm from the voltage of node xpath, which steps along `path` in a DC sweep of Vpath."""
-    lines = ["Vpath xpath 0 0"]
+    return ["Vpath xpath 0 0"] + trim_pins(path)
+
+
+def trim_steps(dwell, edge, path=GRAY_PATH):
+    """The same pins stepped along `path` in time: each code held for `dwell` seconds, reached by an `edge` ramp.
+
+    Code k of the path is reached at k*dwell and held until (k+1)*dwell - edge; the last is held to the end.
+    """
+    points = ["0 0"] + [f"{step * dwell - edge:.9g} {step - 1} {step * dwell:.9g} {step}" for step in range(1, len(path))]
+    return [f"Vpath xpath 0 pwl({' '.join(points)})"] + trim_pins(path)
+
+
+def trim_pins(path):
+    lines = []
     for bit in range(4):
         points = ", ".join(f"{step}, {(code >> bit) & 1}" for step, code in enumerate(path))
         lines += [f"Btrim{bit} pin{bit} 0 V={{vddd}}*pwl(v(xpath), {points})", f"Rtrim{bit} pin{bit} trim{bit} 1k"]

@@ -96,3 +96,11 @@ def test_off_state_twice_fails(monkeypatch):
     fake_runs(monkeypatch, OFF_LOG, OFF_LOG)
     with pytest.raises(bench.BenchError, match="latch source carries 0.000153 A at centre_nodeset"):
         bench.operating_point(SETTING, "centre", 2.5, "1m", 8, ("v(vout)",))
+
+
+def test_stepped_trim_path_holds_each_code_then_ramps():
+    lines = bench.trim_steps(20e-6, 20e-9, path=(8, 0, 1))
+    assert lines[0] == "Vpath xpath 0 pwl(0 0 1.998e-05 0 2e-05 1 3.998e-05 1 4e-05 2)"
+    # Pin 3 is high at code 8 only, the first point of the path
+    assert "Btrim3 pin3 0 V={vddd}*pwl(v(xpath), 0, 1, 1, 0, 2, 0)" in lines
+    assert lines[1:] == bench.trim_sweep(path=(8, 0, 1))[1:]
