@@ -229,9 +229,9 @@ corner, and rows marked "layout" from the drawn cell alone.
      - bgloop, transistors
    * - Trim step
      - mean of 15 steps, 1 mA
-     - @@STEP_MIN
-     - @@STEP_TYP
-     - @@STEP_MAX
+     - 0.3913 (ff_hot)
+     - 0.3979
+     - 0.4010 (ff_cold)
      - %
      - model, transistors
    * - Reference filter pole
@@ -262,7 +262,36 @@ corner's supply and temperature) and at 10 mA, code 8. The model is a
 design aid: every row of the specification is judged on transistors, and the
 model's own rows are the two below.
 
-@@MODEL_TABLE
+The table gives both sides at each corner, from the model testbench in
+``signoff run signoff/raslo.toml`` (the run of ``.ci/run`` named in the
+README). The error is the worst of the 16 codes at 1 mA; the other figures
+are at code 8 and 10 mA, the noise integrated from 10 kHz to 1 MHz.
+
+========================== ========= ========= ========= ========= =========
+Figure                     tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================== ========= ========= ========= ========= =========
+Worst output error, mV     0.0148    0.0019    0.0233    0.0012    0.8848
+Code of the worst error    0         0         0         15        0
+Trim step, model, %        0.3980    0.3977    0.3956    0.4010    0.3962
+Trim step, transistors, %  0.3979    0.3977    0.3955    0.4010    0.3913
+Phase margin, model, deg   98.09     99.18     98.22     98.10     97.23
+Phase margin, trans., deg  98.02     99.06     98.14     98.04     97.18
+PSRR 100 kHz, model, dB    51.65     50.48     49.14     53.74     52.62
+PSRR 100 kHz, trans., dB   50.41     52.69     50.15     50.70     47.63
+Noise, model, uVrms        26.27     22.78     29.03     22.66     29.21
+Noise, transistors, uVrms  28.90     26.03     33.17     24.19     31.19
+========================== ========= ========= ========= ========= =========
+
+The row model_agreement (at most 3 mV) is met at every corner, worst
+0.8848 mV at ff_hot, and model_trim_step (0.3 to 0.5%) by 0.3956 to
+0.4010%. At ff_hot the transistors' low codes read up to 0.88 mV above the
+model, so their mean step is 0.3913% against the model's 0.3962%. The
+model's ladder is the drawn ratio with the switch resistance and nothing
+else; the cause of the gap at ff_hot has not been analysed. The model's
+phase margin is within 0.2 deg of the transistors', its PSRR at 100 kHz
+within 5.0 dB (ff_hot, where the model reads higher), and its noise 1.5 to
+4.1 uVrms below the transistors', so the model is not used for a noise or
+PSRR limit.
 
 .. image:: datasheet_trim.png
    :width: 70%
@@ -278,7 +307,16 @@ fast MOS, bcs passives) and at -40, -15, 10, 27, 60 and 85 C. Its command is
 temp=-40,-15,10,27,60,85 -j 3 --out build/records/model``, and
 ``scripts/records_model.py`` writes every run, a failed one too, to
 ``doc/records_trim.csv`` (the 16 outputs with the figures) and
-``doc/records_spectra.csv``. @@RECORDS_SUMMARY
+``doc/records_spectra.csv``. In the record made on a clean clone
+with an empty HOME after the run of ``.ci/run`` named in the README, all 18
+runs gave figures and none failed. Over the 16 codes the output spans
+1.1604 V (ff, -40 C) to 1.2449 V (ss, 85 C), the mean trim step 0.3956% (ss,
+85 C) to 0.4010% (ff, -40 C), the noise from 10 kHz to 1 MHz 22.66 to
+29.20 uVrms (highest at ff, 85 C), the PSRR at 100 kHz 49.14 to 53.74 dB and
+the phase margin 97.23 to 99.18 deg. These are the model's figures: its
+noise reads 1.5 to 4.1 uVrms below the transistors' and its PSRR up to 5 dB
+apart (see the table above), so the transistor rows stay the datasheet's
+limits.
 
 Load steps
 ----------
@@ -418,13 +456,20 @@ Its self-checking testbench (``benches/logic.py``, Icarus) drives every
 combination of EN and TRIM[3:0] and compares the 16 selects with a reference
 model of the decoder, on the RTL and on the synthesised netlist with the
 kit's cell models. The reset test starts with EN low and TRIM unknown, then
-applies known inputs and fails on any unknown output. @@LOGIC_FIGURES
+applies known inputs and fails on any unknown output. In ``signoff run signoff/raslo.toml`` both
+benches reported no failure: 2048 checks on the RTL and 2048 on the netlist
+(logic_bench, 0 failures), and 23 checks of the reset test on each, with no
+unknown output (logic_reset).
 
 The decoder also goes through the kit's stock OpenROAD flow
 (``benches/flow.py``, ``make flow``) with a constraint file of our own: the
 inputs are timed against a virtual clock of 10 ns, 4 ns of input delay and
 2 ns of output delay, 0.35 pF on each select and a 5% derate, at the kit's
-slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. @@FLOW_FIGURES
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the same run the worst setup slack was
+2.4341 ns (slow corner; 3.2954 ns at the fast corner) and the worst hold
+slack 0.3697 ns (the flow's final report over both corners; our own timing
+script read 0.8384 ns slow and 0.3808 ns fast), with 0 violations after
+detailed routing.
 The flow's layout is not part of the macro's drawn core; it shows that the
 decoder closes in the kit's cells.
 

@@ -397,7 +397,9 @@ The cold corners' 16-code sweep made CI run past 30 minutes
   and 2 us edges the stepped run stopped with "timestep too small" at a
   code change, and at ff_cold its operating point needs the running state's
   design values (working decks at each corner). The DC sweep stays as the
-  fallback after both stepped runs.
+  fallback after both stepped runs. The next clean-clone run of ``.ci/run``
+  took 17 min 39 s, with the stepped run reading all 16 codes at every
+  corner.
 
 A ragged table was reported as a value that is not a number
   The table reader of the model testbench read a short row as a bad number,

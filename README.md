@@ -15,7 +15,7 @@ are simulated from their schematics. A Verilog-A model with the macro's pins,
 its parameters taken from the blocks at each corner, agrees with the
 transistors at all 16 trim codes. The trim decoder has a self-checking
 testbench and a reset test in Icarus and goes through the kit's OpenROAD flow.
-`doc/datasheet.rst` is what an SoC team reads before it places RASLO.
+The RASLO datasheet (in doc/) is what an SoC team reads before it places RASLO.
 
 ## Block diagram
 
@@ -54,25 +54,70 @@ and must stay 0 in a design.
 ## Results
 
 All figures come from one run of `.ci/run` on a clean clone of the commit
-that added the Verilog-A model and the trim decoder's benches (@@CI_TIME on
-8 cores with an empty HOME), at the corners of the specification: tt (2.5 V,
-27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs passives and npn),
-ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The last column but one gives
-the worst value of all corners with the corner that made it. Trim rows run
-30 mismatch samples at tt.
+whose model testbench steps the transistors' trim codes in time (17 min 39 s
+on 8 cores with an empty HOME; the spec check of `signoff run
+signoff/raslo.toml` took 781 s of it and its fault check 220 s), at the
+corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
+-40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
+85 C, bcs). The Worst column gives the worst value of all corners with the
+corner that made it. Trim rows run 30 mismatch samples at tt. The sign-off's
+own table calls every analog row "met on the schematic", because it sees the
+regulator's top netlist; that netlist carries the extracted core.
 
 The source column says what each figure was simulated on. "Extracted core"
 means the whole regulator as transistors, with the bandgap core and the
 reference filter from their extracted layouts and every other block from its
 schematic with estimated wire loads (the core on Magic's netlist with npn
 self-heating off). "Model" rows compare the Verilog-A model, with its
-parameters taken from the blocks' schematics at the same corner, with the
-regulator's schematic. The logic rows run the decoder's RTL and its
+parameters taken at the same corner from the blocks (the bandgap core and the
+reference filter extracted, the rest as schematics), with the same regulator
+as transistors. The logic rows run the decoder's RTL and its
 synthesised netlist; the flow rows its routed layout from the flow.
 
-@@RESULTS_TABLE
+| Row | Limit | tt | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 28.9 uVrms | 33.2 uVrms, ss_hot | extracted core | met |
+| Output after trim, 27 C, 2.5 V, 1 mA (trim) | 1.194 to 1.206 V | 1.1976 to 1.2024 V over 30 samples | same | extracted core | met |
+| Lowest output at the trim code, 2.25 to 2.75 V, 0.1 to 10 mA (regulation) | at least 1.176 V | 1.1996 V (-40 C) | 1.1951 V, ss_cold | extracted core | met |
+| Highest output at the trim code (regulation) | at most 1.224 V | 1.2020 V (85 C) | 1.2020 V, tt at 85 C | extracted core | met |
+| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 96.9 deg | 95.7 deg, ff_hot at 0.1 mA | extracted core | met |
+| Loop phase margin with no load (loopgain) | at least 45 deg | 95.2 deg | 93.7 deg, ff_hot | extracted core | met |
+| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 50.4 dB | 47.6 dB, ff_hot | extracted core | met |
+| Start-up from enable to within 1%, 10 mA (startup) | at most 3 ms | 1.32 ms | 1.58 ms, ss_cold | extracted core | met |
+| Quiescent current at no load (quiescent) | at most 200 uA | 182.7 uA | tt only | extracted core | met |
+| Output at code 8 under 10 mA, typical (startup) | 1.194 to 1.206 V | 1.2015 V | tt only | extracted core | met |
+| Output at code 8 under 10 mA, all corners (startup) | 1.164 to 1.236 V | 1.2015 V | 1.1965 V ff_cold, 1.2090 V ss_hot | extracted core | met |
+| Highest output from enable and after disables of 0.3 us to 100 us, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2095 V, ss_hot | extracted core | met |
+| Highest output on 10 us and 1 ms VIN ramps with EN high, until settled (bgstart) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot | extracted core | met |
+| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | extracted core | met |
+| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.8 deg | 67.3 deg, ss_cold | extracted core | met |
+| Model against transistors, worst of 16 codes, 1 mA (model, model_agreement) | at most 3 mV | 0.0148 mV | 0.8848 mV, ff_hot | model and extracted core | met |
+| Self-checking logic testbench, failed checks (logic, logic_bench) | 0 | 0 of 2048 on the RTL and 2048 on the netlist | no corners | RTL and synthesised netlist | met |
+| Outputs unknown after reset (logic, logic_reset) | 0 | 0, 23 checks on each | no corners | RTL and synthesised netlist | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow, flow_setup) | at least 0 ns | 2.4341 ns | the flow's corners | flow layout | met |
+| Worst hold slack (flow, flow_hold) | at least 0 ns | 0.3697 ns | the flow's corners | flow layout | met |
+| Routing violations after detailed routing (flow, flow_routing) | 0 | 0 | the flow's layout | flow layout | met |
+| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 54.3 nV/rtHz | 65.8 nV/rtHz, ff_hot | extracted core | met |
+| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 34.9 dB | 33.3 dB, ss_hot | extracted core | met |
+| Output at code 8 before trim (trim, stretch) | printed | 1.1778 to 1.2226 V | tt only | extracted core | printed |
 
-## Drawn blocks## Drawn blocks
+Our own rows, beyond the specification's:
+
+| Row | Limit | tt | Worst, where | Source |
+|---|---|---|---|---|
+| Mean trim step of the model, in percent of code 8 (model, model_trim_step) | 0.3 to 0.5% | 0.3980% | 0.3956% ss_hot, 0.4010% ff_cold | model |
+| Lowest output on load steps to 10 mA from 0.1 and 0 mA, 1 us edges (loadstep) | at least 1.14 V | 1.1642 V | 1.1573 V, ff_hot | extracted core |
+| Highest output on load steps from 10 mA to 0.1 and 0 mA, 1 us edges (loadstep) | at most 1.26 V | 1.2361 V | 1.2516 V, ss_hot | extracted core |
+| Highest output on load steps, 1 ns edges (loadstep, stretch) | at most 1.5 V | 2.077 V | 2.099 V, ss_cold (unmet) | extracted core |
+| Regulation over 10 mismatch samples at -40, 27 and 85 C (regulation) | 1.176 to 1.224 V | 1.1922 to 1.2036 V | tt only | extracted core |
+| Quiescent current at no load, every corner, 2.25 and 2.75 V (quiescent) | at most 250 uA | 182.3 to 182.4 uA | 218.3 uA, ff_hot at 2.25 V | extracted core |
+| VDDD rejection at 100 kHz, worst of codes 0, 8 and 15 (psrr) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold | extracted core |
+| Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5938 V | 0.5923 V, ss_cold | extracted core |
+| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V ss_cold, 0.6023 V ss_hot | extracted core |
+| Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 1.0 mV | 1.1 mV, ff_hot | extracted core |
+| Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 16 nA, ff_hot | extracted core |
+
+## Drawn blocks
 
 The bandgap core and the reference filter are drawn by `layout/draw.py`
 (`make layout`) from the kit's PCells and signed off on their own, each with
@@ -133,8 +178,8 @@ SIGNOFF OPEN means that every failing item is on the list of open items
 | `make pictures` | renders the two drawn cells into the PNG pictures in doc/ |
 | `make sim` | runs the start-up testbench at tt and prints its figures |
 | `make check` | the test command of CI: builds, runs the unit tests, then `signoff run` on every configuration in signoff/ |
-| `make plots` | runs the noise, psrr, loopgain, startup, loadstep and model testbenches at tt and draws the datasheet's curves into doc/ (about 5 minutes) |
-| `make records` | the model at 16 codes with its spectra from -40 to 85 C, and the load steps at edges from 1 ns to 1 us, written to doc/records_*.csv with their failures, outside CI (about 7 minutes) |
+| `make plots` | runs the noise, psrr, loopgain, startup, loadstep and model testbenches at tt and draws the datasheet's curves into doc/ (3 min 33 s on a clean clone with an empty HOME, 8 cores) |
+| `make records` | the model at 16 codes with its spectra from -40 to 85 C, and the load steps at edges from 1 ns to 1 us, written to doc/records_*.csv with their failures, outside CI (4 min 30 s on the same clone) |
 | `make crossings` | each block's shortest testbench at six crossings of the specification's ranges (benches/crossings.toml), outside CI |
 
 `.ci/run` installs what the checks use, runs `make check` and prints the open
@@ -159,17 +204,19 @@ items.
 ## Status
 
 Every part of the specification is built. `signoff run` ends SIGNOFF PASS on
-signoff/bandgap_core.toml and signoff/ref_filter.toml, and @@RASLO_VERDICT on
+signoff/bandgap_core.toml and signoff/ref_filter.toml, and SIGNOFF PASS on
 signoff/raslo.toml. The one open item in `signoff/pending` is the slew path:
 with 1 ns load edges VOUT peaks at 2.0991 V (ss_cold) against the stretch
-row's 1.5 V, and three recorded attempts (doc/design_notes.rst, "No slew path
-for 1 ns edges") did not reach it, so the datasheet requires load edges of
+row's 1.5 V, and three recorded attempts (RASLO design notes, section "No slew
+path for 1 ns edges") did not reach it, so the datasheet requires load edges of
 1 us or slower. The four planted faults are [[fault]] entries, and each is
 caught: a bleed resistor drawn a decimal place short (quiescent), trim steps
 drawn half as wide (the model's trim step, model_trim_step), a joint of the
 filter resistor left out of the drawing (LVS of the reference filter) and a
 decoder that ignores EN (logic_bench). The crossings of the specification's
-ranges (`make crossings`) and their results are in `doc/crossings.rst`.
+ranges (`make crossings`) and their results are in the RASLO crossings
+document.
 
-The design review of the plan and its fixes are in `doc/design_review.rst`,
-and every failure met while designing is in `doc/design_notes.rst`.
+The design review of the plan and its fixes are in the RASLO design review,
+and every failure met while designing is in the RASLO design notes (both in
+doc/).
