@@ -58,7 +58,7 @@ PLOT_BENCHES = noise psrr loopgain startup loadstep model
 
 plots: all pictures
 	signoff sim signoff/raslo.toml $(PLOT_BENCHES) --corner tt -j 3 --out build/plots/runs
-	$(PYTHON) -m pip install --quiet matplotlib && $(PYTHON) scripts/plots.py build/plots/runs doc
+	$(PYTHON) -m pip install --quiet matplotlib && PYTHONPATH=. $(PYTHON) scripts/plots.py build/plots/runs doc
 
 # refresh the committed copy that the testbenches simulate
 netlist: logic
@@ -88,7 +88,7 @@ MODEL_RUN = signoff sim benches/records.toml model_records --corner $(MODEL_CORN
 records-model: all
 	mkdir -p build/records
 	$(MODEL_RUN) > build/records/model.log 2>&1; status=$$?; cat build/records/model.log; \
-	$(PYTHON) scripts/records_model.py build/records/model --corners=$(MODEL_CORNERS) --temps=$(MODEL_TEMPS) \
+	PYTHONPATH=. $(PYTHON) scripts/records_model.py build/records/model --corners=$(MODEL_CORNERS) --temps=$(MODEL_TEMPS) \
 		--command="$(MODEL_RUN)" --codes-csv=doc/records_trim.csv --spectra-csv=doc/records_spectra.csv || status=1; exit $$status
 
 # load steps at edges from 1 ns to 1 us, the record behind the datasheet's load-step limits, outside CI
@@ -100,7 +100,7 @@ EDGE_RUN = signoff sim benches/records.toml loadstep_edges --corner $(EDGE_CORNE
 records-edges: all
 	mkdir -p build/records
 	$(EDGE_RUN) > build/records/edges.log 2>&1; status=$$?; cat build/records/edges.log; \
-	$(PYTHON) scripts/records_edges.py build/records/edges --corners=$(EDGE_CORNERS) --edges=$(EDGES) \
+	PYTHONPATH=. $(PYTHON) scripts/records_edges.py build/records/edges --corners=$(EDGE_CORNERS) --edges=$(EDGES) \
 		--command="$(EDGE_RUN)" --csv=doc/records_edges.csv || status=1; exit $$status
 
 test:

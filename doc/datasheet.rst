@@ -323,7 +323,9 @@ Load steps
 
 The VCO's current must change with edges of 1 us or slower. With such edges
 the output stays within 1.14 to 1.26 V at every corner for steps between 10 mA
-and 0.1 mA and between 10 mA and no load (loadstep, transistors).
+and 0.1 mA and between 10 mA and no load (loadstep testbench on transistors, in
+``signoff run signoff/raslo.toml`` of the run of ``.ci/run`` named in the
+README, the source of the table below).
 
 ============================== ============ ================ ================
 Step, edge                     Limit        tt               Worst
@@ -372,7 +374,8 @@ EN high starts the regulator. The bandgap and its amplifier start first, and
 once the enable logic reads the bias ready, the gate of the pass device is
 released and VREFF rises through the 500 Hz filter, so every start is a soft
 start and VOUT follows VREFF to 1.2 V without overshoot. VOUT is within 1% of
-its final value 1.0 to 1.6 ms after EN rises.
+its final value 0.99 (ff_hot) to 1.58 ms (ss_cold) after EN rises (startup
+testbench, 10 mA, in ``signoff run signoff/raslo.toml`` in the run of ``.ci/run`` named in the README).
 
 .. image:: datasheet_startup.png
    :width: 70%
@@ -390,12 +393,14 @@ VSS and stops the bandgap. VOUT then falls with the VCO's current and the
 25 uA bleed. After EN falls, the regulator does not restart until VREFF has
 been below about 30 mV for about 120 us, even if EN returns sooner. A
 disable of any length, 0.3 us to 100 us included, is then followed by a full
-soft start, and VOUT stays below 1.21 V at every corner.
+soft start, and VOUT stays at or below 1.2095 V (ss_hot) at every corner
+(startup testbench, same run).
 
 A VIN ramp with EN high (10 us and 1 ms ramps were simulated) also gives a
-soft start, with VOUT at most 1.21 V. With VDDD absent the regulator stays
-off whatever EN does: VOUT stays near 1 mV and the macro draws at most 16 nA
-from VIN.
+soft start, with VOUT at most 1.2094 V (ss_hot). With VDDD absent the
+regulator stays off whatever EN does: VOUT stays at or below 1.1 mV and the
+macro draws at most 16 nA from VIN (ff_hot). Both are from the bgstart
+testbench in the same run.
 
 Trim procedure
 --------------
@@ -404,8 +409,11 @@ The trim is set once on the tester. The output is read at code 8 with 2.5 V
 on VIN, 1 mA of load and the part at 27 C, and ``python3 -m raslo.trim
 READING`` prints the code and the output it predicts. The procedure uses the
 exact ratio of the drawn ladder (R_top 12 kOhm, R_fix 11.328 kOhm, 16 steps of
-96 Ohm and a 3 Ohm switch), so its prediction holds to within 0.05 mV of the
-simulated output. The code is then held in the SoC's own non-volatile
+96 Ohm and a 3 Ohm switch across the steps beneath it). Over the 30
+mismatch samples of the trim testbench (tt, ``signoff run signoff/raslo.toml``
+in the run of ``.ci/run`` named in the README) its
+prediction was within 0.051 mV of the simulated output at the chosen
+code. The code is then held in the SoC's own non-volatile
 storage and driven onto TRIM[3:0].
 
 Over the 30 mismatch samples of the trim testbench (tt, ``signoff run
@@ -427,18 +435,21 @@ VCO load
 
 Decoupling
   No external capacitor is needed or wanted on VOUT. VIN should be a clean
-  analog rail. Its ripple is rejected by 47 dB or more at 100 kHz and 33 dB
-  or more at 1 MHz. The testbenches feed VIN through 0.5 Ohm.
+  analog rail. Its ripple is rejected by 47.6 dB or more at 100 kHz and
+  33.3 dB or more at 1 MHz over the five corners (psrr testbench, 10 mA, in
+  the run named in the README). The testbenches feed VIN through 0.5 Ohm.
 
 VDDD domain
   EN and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
   the ladder directly, so VDDD ripple reaches VOUT through the switch
-  resistance. It is rejected by 70 dB or more at 100 kHz. Set the trim
+  resistance. It is rejected by 69.9 dB or more at 100 kHz (ss_cold, worst
+  of codes 0, 8 and 15, psrr testbench in the same run). Set the trim
   while EN is low. A change of TRIM[3:0] with EN high is not characterised:
   the model testbench steps the transistors' code one pin at a time with
   20 ns edges at 1 mA, but reads only the settled output at the end of each
   20 us hold, and no row measures the output between codes. A jump across
-  the range moves the DC output by up to 6%.
+  the range moves the DC output by 5.9 to 6.0% (code 0 to 15, 1 mA, model
+  testbench on transistors at the five corners, same run).
 
 Routing
   VOUT should leave the macro on a wide strap to the VCO, and the VCO's

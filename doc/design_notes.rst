@@ -412,6 +412,17 @@ The flow's final report repeats its power metrics
   values. The flow bench now takes only the two slack metrics from that
   report, and still fails if either of them is given twice.
 
+The trim procedure and the model held two ladder formulas
+  The production trim procedure put the 3 Ohm switch in series with the
+  ladder, while the model testbench and the Verilog-A model put it across
+  the code + 1 steps beneath it, as drawn. The two differed by about 1 uV at
+  the output. There is now one formula, in the trim procedure, and the model
+  testbench takes it with the resistors it reads at each corner. In the trim
+  testbench at tt (``signoff sim signoff/raslo.toml trim --corner tt``, a
+  working run) the 30 samples chose the same codes and read the same trimmed
+  outputs as before; the largest gap between prediction and simulation went
+  from 0.050 to 0.051 mV.
+
 Datasheet curves
 ----------------
 

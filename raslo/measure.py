@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from raslo.bench import BenchError
-
-CODES = range(16)
-CENTRE = 8
+from raslo.trim import CENTRE, CODES, TrimError, below
 
 
 def table(path, names):
@@ -196,17 +194,12 @@ def ladder(vout, vfb, top_node, switch_node, current, code=CENTRE):
             "ron": switch_node / switch_current}
 
 
-def below(code, rfix, rstep, ron):
-    """Resistance from VFB to VSS at `code`, the closed switch in parallel with the steps beneath it."""
-    if code not in CODES:
-        raise BenchError(f"trim code {code!r} is outside 0 to 15")
-    beneath = (code + 1) * rstep
-    return rfix + (15 - code) * rstep + ron * beneath / (ron + beneath)
-
-
 def feedback(code, rtop, rfix, rstep, ron):
-    """VFB over VOUT at `code`."""
-    lower = below(code, rfix, rstep, ron)
+    """VFB over VOUT at `code`, with the ladder's resistors as read at the corner."""
+    try:
+        lower = below(code, ron, rfix, rstep)
+    except TrimError as error:
+        raise BenchError(str(error)) from None
     return lower / (rtop + lower)
 
 

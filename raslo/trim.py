@@ -38,11 +38,16 @@ class Choice:
         return 100.0 * self.residual / TARGET
 
 
-def below(code, ron=R_ON):
-    """Resistance from VFB to VSS with switch `code` closed."""
+def below(code, ron=R_ON, rfix=R_FIX, rstep=R_STEP):
+    """Resistance from VFB to VSS with switch `code` closed.
+
+    The fixed leg and the steps above the switch are in series; the closed switch lies across the code + 1 steps
+    beneath it, down to VSS.
+    """
     if code not in CODES:
         raise TrimError(f"trim code {code!r} is outside 0 to 15")
-    return R_FIX + (15 - code) * R_STEP + ron
+    beneath = (code + 1) * rstep
+    return rfix + (15 - code) * rstep + ron * beneath / (ron + beneath)
 
 
 def gain(code, ron=R_ON):

@@ -1,10 +1,12 @@
 """Draw the datasheet's curves (doc/datasheet_*.png) from the typical runs of the regulator's testbenches."""
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
+
+from raslo import runs
+from raslo.runs import RunError
 
 CORNER = "tt"
 
@@ -23,7 +25,7 @@ PICTURES = ["datasheet_noise.png", "datasheet_psrr.png", "datasheet_loop.png", "
             "datasheet_loadstep.png", "datasheet_trim.png"]
 
 
-class CurveError(Exception):
+class CurveError(RunError):
     pass
 
 
@@ -63,21 +65,10 @@ def read_curve(path, names):
 
 def read_value(path, row, where):
     """One figure of spec/values.csv, as signoff sim writes it."""
-    path = Path(path)
-    try:
-        with path.open(newline="") as handle:
-            found = [line for line in csv.DictReader(handle) if line.get("row") == row and line.get("where") == where]
-    except OSError as error:
-        raise CurveError(f"{path}: {error.strerror}") from None
-    if len(found) != 1:
-        raise CurveError(f"{path}: {len(found)} values of {row} at {where}, expected one")
-    try:
-        value = float(found[0]["value"])
-    except (TypeError, ValueError):
-        raise CurveError(f"{path}: {row} at {where} is not a number: {found[0]['value']}") from None
-    if not math.isfinite(value):
-        raise CurveError(f"{path}: {row} at {where} is not finite")
-    return value
+    found = runs.values(path, (row,))
+    if (row, where) not in found:
+        raise CurveError(f"{path}: no value of {row} at {where}")
+    return found[(row, where)]
 
 
 def run_file(runs, bench, case, name):
@@ -222,7 +213,7 @@ def main(argv=None):
         data = read_all(arguments.runs)
         arguments.out.mkdir(parents=True, exist_ok=True)
         draw(data, arguments.out)
-    except CurveError as error:
+    except RunError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     for name in PICTURES:

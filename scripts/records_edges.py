@@ -2,25 +2,24 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 from pathlib import Path
 
+from raslo import runs
+from raslo.runs import RunError
+
 BENCH = "loadstep_edges"
 DIP_ROW = "edge_step_low"
 PEAK_ROW = "edge_step_high"
-
-# limits of the load_step_low and load_step_high rows in signoff/raslo.toml
-DIP_MIN_V = 1.14
-PEAK_MAX_V = 1.26
+# the configuration of the run, which holds the two rows' limits
+CONFIG = Path(__file__).resolve().parent.parent / "benches" / "records.toml"
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
-FAILURE = re.compile(r"error|abort|too small|panic|doanalyses|singular|not converge", re.IGNORECASE)
 
 
-class RecordError(Exception):
+class RecordError(RunError):
     pass
 
 
@@ -39,53 +38,26 @@ def key(seconds):
 
 
 def read_values(path):
-    """Dip and peak of every run in spec/values.csv, keyed by corner and edge."""
-    path = Path(path)
-    try:
-        with path.open(newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0][:3] != ["row", "where", "value"]:
-        raise RecordError(f"{path}: no header row,where,value")
-
+    """Dip and peak of every run in spec/values.csv, keyed by row, corner and edge."""
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) < 3:
-            raise RecordError(f"{path}:{number}: {len(line)} fields")
-        row, where, text = line[:3]
-        if row not in (DIP_ROW, PEAK_ROW):
-            continue
+    for (row, where), value in runs.values(path, (DIP_ROW, PEAK_ROW)).items():
         match = re.fullmatch(r"(\S+) edge=(\S+)", where)
         if not match:
-            raise RecordError(f"{path}:{number}: no corner and edge in '{where}'")
+            raise RecordError(f"{path}: no corner and edge in '{where}'")
         try:
             edge = spice_number(match.group(2))
-            value = float(text)
-        except (RecordError, ValueError):
-            raise RecordError(f"{path}:{number}: garbled line: {','.join(line)}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {row} is not finite")
+        except RecordError:
+            raise RecordError(f"{path}: the edge in '{where}' is not a number") from None
         place = (row, match.group(1), key(edge))
         if place in values:
-            raise RecordError(f"{path}:{number}: second value of {row} at {where}")
+            raise RecordError(f"{path}: second value of {row} at {match.group(1)}, edge {match.group(2)}")
         values[place] = value
     return values
 
 
-def failure_reason(run_log):
-    try:
-        text = Path(run_log).read_text(errors="replace")
-    except OSError:
-        return "no run log"
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            return line.strip()
-    return "no value printed"
-
-
-def judge(values, corners, edges, runs):
-    """One record a run, in the order of the corners and edges given."""
+def judge(values, corners, edges, folder, config=CONFIG):
+    """One record a run, in the order of the corners and edges given, judged against the rows' limits."""
+    bounds = runs.limits(config, (DIP_ROW, PEAK_ROW))
     records = []
     for text in edges:
         edge = spice_number(text)
@@ -94,14 +66,13 @@ def judge(values, corners, edges, runs):
             peak = values.get((PEAK_ROW, corner, key(edge)))
             record = {"corner": corner, "edge": text, "edge_s": edge, "dip_v": dip, "peak_v": peak}
             if dip is None or peak is None:
-                folder = Path(runs) / "spec" / BENCH / f"{corner}_edge_{text}"
                 record["status"] = "failed"
-                record["note"] = failure_reason(folder / "run.log")
+                record["note"] = runs.failure(Path(folder) / "spec" / BENCH / f"{corner}_edge_{text}" / "run.log")
             else:
                 problems = []
-                if dip < DIP_MIN_V:
+                if runs.misses(dip, bounds[DIP_ROW]):
                     problems.append("dip low")
-                if peak > PEAK_MAX_V:
+                if runs.misses(peak, bounds[PEAK_ROW]):
                     problems.append("peak high")
                 record["status"] = " and ".join(problems) or "pass"
                 record["note"] = ""
@@ -156,7 +127,7 @@ def main(argv=None):
     try:
         values = read_values(arguments.runs / "spec" / "values.csv")
         records = judge(values, corners, edges, arguments.runs)
-    except RecordError as error:
+    except RunError as error:
         print(f"records_edges: {error}", file=sys.stderr)
         return 1
     write_csv(arguments.csv, records, arguments.command)

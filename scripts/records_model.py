@@ -10,19 +10,22 @@ import re
 import sys
 from pathlib import Path
 
+from raslo import runs
+from raslo.runs import RunError
+
 BENCH = "model_records"
+# row of the run's configuration: figure that the model bench prints
 FIGURES = {"record_trim_step": "trim_step_pct", "record_noise": "vn_rms_uv", "record_psrr": "psrr_100k_db",
            "record_phase_margin": "pm_deg"}
-# limits of the specification's rows that the figures are read against, as in signoff/raslo.limits.toml
-NOISE_MAX_UV = 80
-PSRR_MIN_DB = 25
-PM_MIN_DEG = 45
-TRIM_STEP_PCT = (0.3, 0.5)
+# what a miss of each row is called in the record
+MISSES = {"record_trim_step": "trim step", "record_noise": "noise", "record_psrr": "psrr",
+          "record_phase_margin": "phase margin"}
+# the configuration of the run, which holds the rows' limits
+CONFIG = Path(__file__).resolve().parent.parent / "benches" / "records.toml"
 CODES = range(16)
-FAILURE = re.compile(r"error|abort|too small|panic|singular|not converge|traceback", re.IGNORECASE)
 
 
-class RecordError(Exception):
+class RecordError(RunError):
     pass
 
 
@@ -38,48 +41,39 @@ def number(text, where):
 
 def read_values(path):
     """The model's figures of every run in spec/values.csv, keyed by corner and temperature."""
-    path = Path(path)
-    try:
-        with path.open(newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0][:3] != ["row", "where", "value"]:
-        raise RecordError(f"{path}: no header row,where,value")
     values = {}
-    for line_number, line in enumerate(lines[1:], start=2):
-        where = f"{path}:{line_number}"
-        if len(line) < 3:
-            raise RecordError(f"{where}: {len(line)} fields")
-        row, place, text = line[:3]
-        if row not in FIGURES:
-            continue
+    for (row, place), value in runs.values(path, FIGURES).items():
         match = re.fullmatch(r"(\S+) temp=(\S+)", place)
         if not match:
-            raise RecordError(f"{where}: no corner and temperature in '{place}'")
-        key = (match.group(1), number(match.group(2), where))
-        figure = FIGURES[row]
-        if figure in values.setdefault(key, {}):
-            raise RecordError(f"{where}: second value of {row} at {place}")
-        values[key][figure] = number(text, where)
+            raise RecordError(f"{path}: no corner and temperature in '{place}'")
+        figures = values.setdefault((match.group(1), number(match.group(2), path)), {})
+        if FIGURES[row] in figures:
+            raise RecordError(f"{path}: second value of {row} at {place}")
+        figures[FIGURES[row]] = value
     return values
 
 
-def read_codes(path):
-    """The model's output at the 16 codes from a run's codes.csv."""
+def read_table(path, header):
+    """The rows of a CSV file that a model run wrote, under the given header, as numbers."""
     try:
         with Path(path).open(newline="") as handle:
             lines = list(csv.reader(handle))
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != ["code", "vout_v"]:
-        raise RecordError(f"{path}: no header code,vout_v")
-    outputs = {}
+    if not lines or lines[0] != header:
+        raise RecordError(f"{path}: no header {','.join(header)}")
+    rows = []
     for line_number, line in enumerate(lines[1:], start=2):
         where = f"{path}:{line_number}"
-        if len(line) != 2:
+        if len(line) != len(header):
             raise RecordError(f"{where}: {len(line)} fields")
-        outputs[int(number(line[0], where))] = number(line[1], where)
+        rows.append(tuple(number(text, where) for text in line))
+    return rows
+
+
+def read_codes(path):
+    """The model's output at the 16 codes from a run's codes.csv."""
+    outputs = {int(code): vout for code, vout in read_table(path, ["code", "vout_v"])}
     if sorted(outputs) != list(CODES):
         raise RecordError(f"{path}: codes {sorted(outputs)}, not 0 to 15")
     return outputs
@@ -87,69 +81,39 @@ def read_codes(path):
 
 def read_spectra(path):
     """Frequency, noise density and supply rejection of a run's spectra.csv."""
-    try:
-        with Path(path).open(newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != ["frequency_hz", "noise_v_rthz", "psrr_db"]:
-        raise RecordError(f"{path}: no header frequency_hz,noise_v_rthz,psrr_db")
-    rows = []
-    for line_number, line in enumerate(lines[1:], start=2):
-        if len(line) != 3:
-            raise RecordError(f"{path}:{line_number}: {len(line)} fields")
-        rows.append(tuple(number(text, f"{path}:{line_number}") for text in line))
+    rows = read_table(path, ["frequency_hz", "noise_v_rthz", "psrr_db"])
     if len(rows) < 2:
         raise RecordError(f"{path}: fewer than two frequencies")
     return rows
-
-
-def failure_reason(run_log):
-    try:
-        text = Path(run_log).read_text(errors="replace")
-    except OSError:
-        return "no run log"
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            return line.strip()
-    return "no value printed"
 
 
 def folder_name(corner, temp):
     return f"{corner}_temp_{float(temp)}"
 
 
-def judge(figures):
-    """The figures that miss their limits, by name."""
-    problems = []
-    low, high = TRIM_STEP_PCT
-    if not low <= figures["trim_step_pct"] <= high:
-        problems.append("trim step")
-    if figures["vn_rms_uv"] > NOISE_MAX_UV:
-        problems.append("noise")
-    if figures["psrr_100k_db"] < PSRR_MIN_DB:
-        problems.append("psrr")
-    if figures["pm_deg"] < PM_MIN_DEG:
-        problems.append("phase margin")
+def judge(figures, bounds):
+    """The figures that miss their rows' limits, by name."""
+    problems = [MISSES[row] for row, figure in FIGURES.items() if runs.misses(figures[figure], bounds[row])]
     return " and ".join(problems) + " missed" if problems else "pass"
 
 
-def collect(runs, corners, temps):
+def collect(out, corners, temps, config=CONFIG):
     """One record a run, in the order of the corners and temperatures given, and the spectra of the runs that gave them."""
-    values = read_values(Path(runs) / "spec" / "values.csv")
+    bounds = runs.limits(config, FIGURES)
+    values = read_values(Path(out) / "spec" / "values.csv")
     records, spectra = [], []
     for corner in corners:
         for temp in temps:
-            folder = Path(runs) / "spec" / BENCH / folder_name(corner, temp)
+            folder = Path(out) / "spec" / BENCH / folder_name(corner, temp)
             record = {"corner": corner, "temp": temp, "codes": None, "figures": None, "note": ""}
             figures = values.get((corner, float(temp)), {})
             if set(figures) != set(FIGURES.values()):
                 record["status"] = "failed"
-                record["note"] = failure_reason(folder / "run.log")
+                record["note"] = runs.failure(folder / "run.log")
             else:
                 record["codes"] = read_codes(folder / "codes.csv")
                 record["figures"] = figures
-                record["status"] = judge(figures)
+                record["status"] = judge(figures, bounds)
                 spectra += [(corner, temp, *row) for row in read_spectra(folder / "spectra.csv")]
             records.append(record)
     return records, spectra
@@ -195,7 +159,7 @@ def main(argv=None):
         for temp in temps:
             number(temp, "--temps")
         records, spectra = collect(arguments.runs, corners, temps)
-    except RecordError as error:
+    except RunError as error:
         print(f"records_model: {error}", file=sys.stderr)
         return 1
     write_records(arguments.codes_csv, records, arguments.command)

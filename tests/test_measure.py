@@ -165,7 +165,7 @@ def test_feedback_follows_the_code():
     # a higher code takes steps out of the lower leg, so VFB/VOUT falls and VOUT rises
     assert measure.feedback(0, 12000, 11328, 96, 4) > measure.feedback(15, 12000, 11328, 96, 4)
     with pytest.raises(BenchError, match="outside 0 to 15"):
-        measure.below(16, 11328, 96, 4)
+        measure.feedback(16, 12000, 11328, 96, 4)
 
 
 def test_offset_inverts_output():

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from raslo.runs import RunError
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LOOP = ["frequency", "loop_db", "loop_phase"]
@@ -70,11 +72,11 @@ def test_figure_is_read_at_its_place():
 
 
 def test_missing_or_repeated_figure_fails(tmp_path):
-    with pytest.raises(plots.CurveError, match="0 values"):
+    with pytest.raises(plots.CurveError, match="no value of phase_margin at tt iload=0.001"):
         plots.read_value(CASES / "plots_values.csv", "phase_margin", "tt iload=0.001")
-    with pytest.raises(plots.CurveError, match="2 values"):
+    with pytest.raises(RunError, match="second value of startup_time at tt"):
         plots.read_value(CASES / "plots_values.csv", "startup_time", "tt")
-    with pytest.raises(plots.CurveError, match="No such file"):
+    with pytest.raises(RunError, match="No such file"):
         plots.read_value(tmp_path / "values.csv", "noise_rms", "tt")
 
 
@@ -106,16 +108,19 @@ def test_record_values_are_read_by_corner_and_edge():
 
 
 def test_garbled_or_missing_record_values_fail(tmp_path):
-    with pytest.raises(records.RecordError, match="garbled"):
+    with pytest.raises(RunError, match=":3: edge_step_low at tt edge=1u is not a number: 1.16.422"):
         records.read_values(CASES / "records_values_garbled.csv")
-    with pytest.raises(records.RecordError, match="No such file"):
+    with pytest.raises(RunError, match="No such file"):
         records.read_values(tmp_path / "values.csv")
     path = tmp_path / "values.csv"
     path.write_text("row,where,value\nedge_step_low,tt edge=1u,1.2\nedge_step_low,tt edge=1000n,1.1\n")
     with pytest.raises(records.RecordError, match="second value"):
         records.read_values(path)
+    path.write_text("row,where,value\nedge_step_low,tt edge=1x,1.2\n")
+    with pytest.raises(records.RecordError, match="edge in 'tt edge=1x' is not a number"):
+        records.read_values(path)
     path.write_text("edge_step_low,tt edge=1u,1.2\n")
-    with pytest.raises(records.RecordError, match="header"):
+    with pytest.raises(RunError, match="header"):
         records.read_values(path)
 
 
@@ -134,10 +139,7 @@ def test_runs_are_judged_against_both_limits(tmp_path):
     assert judged[3]["note"] == "no run log"
 
 
-def test_failure_reason_is_the_first_error_line(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("vout = 1.2\nPanic: breakpoint in the past - HELP!\ndoAnalyses: Too many iterations\n")
-    assert records.failure_reason(log) == "Panic: breakpoint in the past - HELP!"
+
 
 
 @pytest.mark.parametrize("first, second", [(1.15, 1.17), (1.17, 1.15)])

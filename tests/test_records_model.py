@@ -44,7 +44,7 @@ def test_codes_are_read_in_order():
     ("read_values", "records_model_codes.csv", "no header row,where,value"),
 ])
 def test_garbled_inputs_fail(reader, case, message):
-    with pytest.raises(records.RecordError, match=message):
+    with pytest.raises(records.RunError, match=message):
         getattr(records, reader)(CASES / case)
 
 
@@ -61,13 +61,16 @@ def test_codes_short_of_sixteen_fail(tmp_path):
 
 
 def test_each_limit_is_judged():
+    bounds = records.runs.limits(records.CONFIG, records.FIGURES)
+    assert bounds == {"record_trim_step": (0.3, 0.5), "record_noise": (None, 80), "record_psrr": (25, None),
+                      "record_phase_margin": (45, None)}
     good = {"trim_step_pct": 0.4, "vn_rms_uv": 30, "psrr_100k_db": 50, "pm_deg": 90}
-    assert records.judge(good) == "pass"
-    assert records.judge(good | {"trim_step_pct": 0.8}) == "trim step missed"
-    assert records.judge(good | {"trim_step_pct": 0.2}) == "trim step missed"
-    assert records.judge(good | {"vn_rms_uv": 81}) == "noise missed"
-    assert records.judge(good | {"psrr_100k_db": 24}) == "psrr missed"
-    assert records.judge(good | {"pm_deg": 44, "vn_rms_uv": 81}) == "noise and phase margin missed"
+    assert records.judge(good, bounds) == "pass"
+    assert records.judge(good | {"trim_step_pct": 0.8}, bounds) == "trim step missed"
+    assert records.judge(good | {"trim_step_pct": 0.2}, bounds) == "trim step missed"
+    assert records.judge(good | {"vn_rms_uv": 81}, bounds) == "noise missed"
+    assert records.judge(good | {"psrr_100k_db": 24}, bounds) == "psrr missed"
+    assert records.judge(good | {"pm_deg": 44, "vn_rms_uv": 81}, bounds) == "noise and phase margin missed"
 
 
 def test_record_keeps_misses_and_failed_runs_and_exits_non_zero(tmp_path, capsys):

@@ -1,4 +1,3 @@
-import math
 
 import pytest
 
@@ -6,7 +5,9 @@ from raslo import trim
 
 
 def ladder_output(vreff, code, ron=trim.R_ON):
-    return vreff * (1 + trim.R_TOP / (trim.R_FIX + (15 - code) * trim.R_STEP + ron))
+    # the closed switch across the code + 1 steps beneath it
+    beneath = (code + 1) * trim.R_STEP
+    return vreff * (1 + trim.R_TOP / (trim.R_FIX + (15 - code) * trim.R_STEP + ron * beneath / (ron + beneath)))
 
 
 def test_centre_code_gives_twice_vreff():

@@ -143,8 +143,8 @@ LVS of the reference filter.
 
 The tester reads VOUT at code 8 (27 C, 2.5 V, 1 mA) and asks the trim
 procedure for the code. It uses the exact ladder ratio, with R_top of
-12 kOhm, R_fix of 11.328 kOhm, steps of 96 Ohm and a 3 Ohm switch, and
-predicts the residual error.
+12 kOhm, R_fix of 11.328 kOhm, steps of 96 Ohm and a 3 Ohm switch across the
+steps beneath it, and predicts the residual error.
 
 ```
 $ python3 -m raslo.trim 1.19
@@ -196,7 +196,7 @@ items.
 | layout/ | the drawing script of the bandgap core and the reference filter |
 | scripts/ | the decoder's Yosys script and netlist writer, our own layout rule script, the npn self-heating edit of the extracted core, the layout picture, the datasheet's curves and the record writers |
 | benches/ | ngspice testbenches, the command testbenches (trim, regulation, model, logic, flow) and the records' testbenches |
-| raslo/ | the production trim procedure, the bench driver and the model testbench's readings |
+| raslo/ | the production trim procedure and its ladder ratio, the bench driver, the model testbench's readings, and the reader of what `signoff sim` leaves in its run folder |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | tests/ | unit tests, and planted faults in tests/faults |
 | doc/ | the datasheet with its curves and records, the design review, the design notes, the crossings and the pictures of the drawn cells |
