@@ -54,9 +54,9 @@ and must stay 0 in a design.
 ## Results
 
 All figures come from one run of `.ci/run` on a clean clone of the commit
-whose model testbench steps the transistors' trim codes in time (17 min 39 s
-on 8 cores with an empty HOME; the spec check of `signoff run
-signoff/raslo.toml` took 781 s of it and its fault check 220 s), at the
+that gave the trim procedure and the model testbench one ladder formula
+(18 min 6 s on 8 cores with an empty HOME; the spec check of `signoff run
+signoff/raslo.toml` took 793 s of it and its fault check 241 s), at the
 corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
 -40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
 85 C, bcs). The Worst column gives the worst value of all corners with the
@@ -178,8 +178,8 @@ SIGNOFF OPEN means that every failing item is on the list of open items
 | `make pictures` | renders the two drawn cells into the PNG pictures in doc/ |
 | `make sim` | runs the start-up testbench at tt and prints its figures |
 | `make check` | the test command of CI: builds, runs the unit tests, then `signoff run` on every configuration in signoff/ |
-| `make plots` | runs the noise, psrr, loopgain, startup, loadstep and model testbenches at tt and draws the datasheet's curves into doc/ (3 min 33 s on a clean clone with an empty HOME, 8 cores) |
-| `make records` | the model at 16 codes with its spectra from -40 to 85 C, and the load steps at edges from 1 ns to 1 us, written to doc/records_*.csv with their failures, outside CI (4 min 30 s on the same clone) |
+| `make plots` | runs the noise, psrr, loopgain, startup, loadstep and model testbenches at tt and draws the datasheet's curves into doc/ (3 min 40 s on a clean clone with an empty HOME, 8 cores) |
+| `make records` | the model at 16 codes with its spectra from -40 to 85 C, and the load steps at edges from 1 ns to 1 us, written to doc/records_*.csv with their failures, outside CI (4 min 45 s on the same clone) |
 | `make crossings` | each block's shortest testbench at six crossings of the specification's ranges (benches/crossings.toml), outside CI |
 
 `.ci/run` installs what the checks use, runs `make check` and prints the open
