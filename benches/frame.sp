@@ -1,5 +1,9 @@
 * Regulator under test at trim code 8, with its VCO load
-.param iload=10m code3=1 code2=0 code1=0 code0=0
+.param iload=10m code3=1 code2=0 code1=0 code0=0 mode=0
+
+* mode pin, high for 1.0 V
+Vmode pinmode 0 {vddd*mode}
+Rmode pinmode mode 1k
 
 * trim pins
 Vtrim3 pin3 0 {vddd*code3}
@@ -11,5 +15,5 @@ Rtrim1 pin1 trim1 1k
 Vtrim0 pin0 0 {vddd*code0}
 Rtrim0 pin0 trim0 1k
 
-Xdut vin 0 vout vddd en trim3 trim2 trim1 trim0 raslo
-Xvco vout 0 vco_model iload={iload}
+Xdut vin 0 vout vddd en trim3 trim2 trim1 trim0 mode raslo
+Xvco vout 0 vco_model iload={iload} mode={mode}

@@ -4,7 +4,7 @@ RASLO loop gain
 
 .include ../ip/raslo.sp
 .include vco_model.sp
-.param iload=10m
+.param iload=10m mode=0
 
 * Supplies and pins
 vground vss 0 dc 0
@@ -18,8 +18,10 @@ rtrim2 trim2 vss 1k
 rtrim1 trim1 vss 1k
 rtrim0 trim0 vss 1k
 
-Xdut vin vss vout vddd en trim3 trim2 trim1 trim0 raslo loop_break=1
-Xvco vout vss vco_model iload={iload}
+vmode modepin vss dc {vddd*mode}
+rmode modepin mode 1k
+Xdut vin vss vout vddd en trim3 trim2 trim1 trim0 mode raslo loop_break=1
+Xvco vout vss vco_model iload={iload} mode={mode}
 
 * running state
 * The enable latch is bistable in DC, and gmin stepping can land on its metastable point.

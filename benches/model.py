@@ -52,7 +52,7 @@ def reference(setting):
             "Vhold pin_onb 0 0", "Rhold pin_onb onb 1k",
             "Xbgc vbg vtap va vb 0 bandgap_core",
             "Xbga vin 0 en_hv va vb vbg ibias_ea ibias_aux ready bandgap_amp",
-            "Xflt vtap vreff onb 0 ref_filter",
+            "Xflt vtap vreff onb vin vin 0 ref_filter",
             "* bias diodes of the error amplifier and the enable shifter, as drawn there",
             "Vbias vin bias_top 0",
             "XMea ibias_ea ibias_ea bias_top bias_top sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=24u pd=24u",
@@ -84,7 +84,7 @@ def ladder(setting):
     deck = ["RASLO ladder and output capacitor for the model", *includes(setting),
             "Vlogic vddd 0 {vddd}",
             "Vout vout 0 1.2",
-            f"Xlad vout vfb 0 {SELECTS} feedback_ladder", *selects,
+            f"Xlad vout vfb 0 0 {SELECTS} feedback_ladder", *selects,
             "Vcap cap 0 dc 1.2 ac 1",
             "Xcout cap 0 output_cap",
             ".control",
@@ -115,7 +115,7 @@ def loop(setting, source, resistors):
             "Xea vin 0 vfb_amp vreff vgate vout ibias_ea error_amp",
             "Xpass vin vgate vout on pass_device",
             "Xcout vout 0 output_cap",
-            f"Xlad vout vfb 0 {SELECTS} feedback_ladder", *selects, *WIRES,
+            f"Xlad vout vfb 0 0 {SELECTS} feedback_ladder", *selects, *WIRES,
             "Xvco vout 0 vco_model iload={iload}",
             "vinject vfb_amp vfb dc 0 ac 0", "iinject 0 vfb_amp dc 0 ac 0",
             ".control", *TABLES,
@@ -186,7 +186,7 @@ def card(parameters):
 
 
 MODEL = "Ndut vin 0 vout vddd en trim3 trim2 trim1 trim0 raslo_model"
-TRANSISTORS = "Xdut vin 0 vout vddd en trim3 trim2 trim1 trim0 raslo"
+TRANSISTORS = "Xdut vin 0 vout vddd en trim3 trim2 trim1 trim0 0 raslo"
 
 
 def codes(setting, name, device, extra):

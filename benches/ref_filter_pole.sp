@@ -17,7 +17,7 @@ XRtail amp_supply tail 0 rppd w=1u l=385u
 XMin fold vreff tail tail sg13_hv_pmos w=500u l=2u ng=20 as=150p ad=150p ps=520u pd=520u
 Vfold fold 0 0.5
 
-Xdut vtap vreff onb 0 ref_filter
+Xdut vtap vreff onb amp_supply amp_supply 0 ref_filter
 
 .control
 op

@@ -1,5 +1,5 @@
 * Enable level shifter and ON gate
-.subckt enable_shifter vin vddd vss en ready vreff ibias_aux en_hv on onb
+.subckt enable_shifter vin vddd vss en ready vreff ibias_aux en_hv on onb chargeb
 
 * enable input
 * A ratioed stage instead of a cross-coupled shifter. With EN low or VDDD gone

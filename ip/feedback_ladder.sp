@@ -1,9 +1,17 @@
 * Feedback divider with 16-step trim ladder
-.subckt feedback_ladder vout vfb vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
+.subckt feedback_ladder vout vfb vss short sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 
-* fixed legs
-XRtop vout vfb vss rppd w=2u l=92.591u $ 12.000 kOhm at tt with contacts, 2 um wide for flicker
-XRfix vfb n15 vss rppd w=2u l=87.390u $ 11.328 kOhm at tt, same width as XRtop for ratio tracking
+* top leg, three equal segments of 4 kOhm
+XRtop1 vout top1 vss rppd w=2u l=30.683u $ 4.000 kOhm at tt with contacts, 2 um wide for flicker
+XRtop2 top1 top2 vss rppd w=2u l=30.683u $ 4.000 kOhm, one of three
+XRtop3 top2 vfb vss rppd w=2u l=30.683u $ 4.000 kOhm, shorted in 1.0 V mode
+
+* R_top short
+* The segment next to VFB is shorted, where the source sits at 0.6 V and VIN gives 1.65 V of drive or more.
+XMshort top2 short vfb vss sg13_hv_nmos w=200u l=0.45u ng=20 as=60p ad=60p ps=212u pd=212u $ Ron 20 Ohm at ss_hot, 2.25 V
+
+* lower leg
+XRfix vfb n15 vss rppd w=2u l=87.390u $ 11.328 kOhm at tt, same width as the top leg for ratio tracking
 
 * trim steps
 * Steps are wide so that contacts (4 Ohm of 96) barely change the ratio across

@@ -1,13 +1,13 @@
 * RASLO top cell
-.subckt raslo vin vss vout vddd en trim3 trim2 trim1 trim0 params: loop_break=0
+.subckt raslo vin vss vout vddd en trim3 trim2 trim1 trim0 mode params: loop_break=0
 
 * enable and bias
-Xen vin vddd vss en ready vreff ibias_aux en_hv on onb enable_shifter
+Xen vin vddd vss en ready vreff ibias_aux en_hv on onb chargeb enable_shifter
 Xbgc vbg vtap va vb vss bandgap_core
 Xbga vin vss en_hv va vb vbg ibias_ea ibias_aux ready bandgap_amp
 
 * filtered reference
-Xflt vtap vreff onb vss ref_filter
+Xflt vtap vreff onb chargeb vin vss ref_filter
 
 * regulation loop
 * The loop-gain testbench sets loop_break to open the feedback at the amplifier input.
@@ -18,10 +18,11 @@ Xea vin vss vfb vreff vgate vout ibias_ea error_amp
 .endif
 Xpass vin vgate vout on pass_device
 Xcout vout vss output_cap
-Xlad vout vfb vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 feedback_ladder
+Xmode vin vddd vss high vout short mode_shifter
+Xlad vout vfb vss short sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 feedback_ladder
 
 * trim
-Xdec vddd vss en trim3 trim2 trim1 trim0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 trim_decoder
+Xdec vddd vss en mode trim3 trim2 trim1 trim0 high sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 trim_decoder
 
 * wire loads
 * Estimates for routes across the macro at about 0.2 fF/um on Metal2 to Metal4.

@@ -1,6 +1,6 @@
 * Reference noise filter
 
-.subckt ref_filter vtap vreff onb vss
+.subckt ref_filter vtap vreff onb chargeb vin vss
 
 * 3 MOhm rhigh, ten equal segments
 * 300 kOhm each, 1 um wide for matching

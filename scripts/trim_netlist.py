@@ -6,7 +6,7 @@ import json
 import os
 import sys
 
-SUBCKT_PORTS = ["vddd", "vss", "en", "trim3", "trim2", "trim1", "trim0"] + [f"sel{i}" for i in range(16)]
+SUBCKT_PORTS = ["vddd", "vss", "en", "mode", "trim3", "trim2", "trim1", "trim0", "high"] + [f"sel{i}" for i in range(16)]
 SUPPLY_PINS = {"VDD": "vddd", "VSS": "vss"}
 COMMAND = "make logic (yosys -s scripts/synth_trim_decoder.ys, then scripts/trim_netlist.py)"
 
