@@ -1,4 +1,4 @@
-"""Trim at 27 C, 2.5 V and 1 mA, then hold the code over supply and load at the corner's temperature."""
+"""Trim at 27 C, 2.5 V and 1 mA in 1.2 V mode, then hold the sign-off's mode and its code over supply and load."""
 
 from raslo import bench, trim
 
@@ -8,12 +8,14 @@ LOADS = ("0.1m", "10m")
 
 def main():
     setting = bench.environment()
+    mode = bench.output_mode()
     centre = bench.operating_point(setting, "centre", 2.5, "1m", trim.CENTRE, ("v(vout)",), temperature=27)
-    choice = trim.choose(centre["v(vout)"])
+    choice = trim.choose(centre["v(vout)"], mode=mode)
     outputs = []
     for supply in SUPPLIES:
         for load in LOADS:
-            point = bench.operating_point(setting, f"vin{supply}_load{load}", supply, load, choice.code, ("v(vout)",))
+            point = bench.operating_point(setting, f"vin{supply}_load{load}", supply, load, choice.code, ("v(vout)",),
+                                          mode=mode)
             outputs.append(point["v(vout)"])
     print(f"code = {choice.code}")
     print(f"vout_min_v = {min(outputs):.6f}")

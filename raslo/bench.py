@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from raslo.trim import TrimError
+from raslo.trim import HIGH, LOW, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -57,9 +57,21 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set: run this through signoff") from None
 
 
-def frame(setting, supply, load, code, temperature=None):
-    """Deck text for the regulator at one supply, load and trim code, from the sign-off's header and cells."""
-    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(4))
+def output_mode():
+    """The output mode that the sign-off asks for (its parameter mode, 0 for 1.2 V and 1 for 1.0 V), by its target."""
+    text = os.environ.get("SIGNOFF_MODE", "0")
+    try:
+        pin = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_MODE is {text!r}, not 0 or 1") from None
+    if pin not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_MODE is {text!r}, not 0 or 1")
+    return LOW if pin else HIGH
+
+
+def frame(setting, supply, load, code, temperature=None, mode=HIGH):
+    """Deck text for the regulator at one supply, load, trim code and output mode, from the sign-off's header and cells."""
+    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(4)) + f" mode={int(mode == LOW)}"
     lines = [
         "RASLO operating point",
         f'.include "{setting["header"]}"',
@@ -125,7 +137,7 @@ def run(lines, folder, name):
     return log
 
 
-def operating_point(setting, name, supply, load, code, probes, temperature=None):
+def operating_point(setting, name, supply, load, code, probes, temperature=None, mode=HIGH):
     """{probe: volts} of the running regulator.
 
     The enable latch makes the DC solution ambiguous, and gmin stepping can land on its metastable
@@ -138,20 +150,25 @@ def operating_point(setting, name, supply, load, code, probes, temperature=None)
     the running state, and the answer must pass the same checks.
     """
     try:
-        return solve(setting, name, supply, load, code, probes, temperature, [])
+        return solve(setting, name, supply, load, code, probes, temperature, mode, [])
     except BenchError as first:
         try:
-            return solve(setting, f"{name}_nodeset", supply, load, code, probes, temperature, [RUNNING])
+            return solve(setting, f"{name}_nodeset", supply, load, code, probes, temperature, mode, [running(mode)])
         except BenchError as second:
             raise BenchError(f"{first}; from the running state's design values: {second}") from None
 
 
-def solve(setting, name, supply, load, code, probes, temperature, extra):
+def running(mode):
+    """Design values of the running state, with VOUT at the mode's target."""
+    return RUNNING.replace("v(vout)=1.2", f"v(vout)={mode:g}")
+
+
+def solve(setting, name, supply, load, code, probes, temperature, mode, extra):
     """One ngspice operating point of the regulator, checked for the latch state."""
     control = [".control", "op", "let latch_amps = abs(i(vlatch))"]
     control += [f"let read{index} = {probe}" for index, probe in enumerate(probes)]
     control += ["print latch_amps " + " ".join(f"read{index}" for index in range(len(probes))), ".endc"]
-    deck = frame(setting, supply, load, code, temperature) + [f"Vlatch {LATCH} vin 0"] + extra + control
+    deck = frame(setting, supply, load, code, temperature, mode) + [f"Vlatch {LATCH} vin 0"] + extra + control
     found = values(run(deck, setting["dir"], name))
     latch, *readings = wanted(found, "latch_amps", *(f"read{index}" for index in range(len(probes))))
     if latch > 1e-8:

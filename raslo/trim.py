@@ -1,26 +1,31 @@
-"""Production trim of the RASLO output voltage.
-
-We read VOUT once at the centre code, infer the filtered reference from the
-exact ladder ratio at that code, and pick the code whose ratio brings VOUT
-nearest the target. The prediction for that code is returned with it, so the
-tester can reject a part whose residual is still outside the limit.
-"""
+"""Production trim of the RASLO output voltage in both output modes."""
 
 import argparse
 import dataclasses
 import math
 import sys
 
-TARGET = 1.200
 CENTRE = 8
 CODES = range(16)
+# Output modes by their target, the 1.2 V mode with the R_top short open
+HIGH = 1.200
+LOW = 1.000
+MODES = (HIGH, LOW)
+TARGET = HIGH
+# A part whose predicted residual is beyond the specification's 0.5% is a miss.
+MISS_PCT = 0.5
+# Two codes whose errors differ by less than this are equally near, and the lower one is taken.
+TIE_VOLTS = 1e-12
 
 # ladder, as drawn
 R_TOP = 12000.0
+R_SHORTED = 4000.0
 R_FIX = 11328.0
 R_STEP = 96.0
-# Simulated on-resistance of one closed switch at 27 C (feedback ladder testbench).
+# Simulated on-resistance at 27 C and typical supplies: one closed trim switch (VDDD 1.2 V),
+# and the R_top short (VIN 2.5 V, about 12.0 Ohm; 7 to 21 Ohm over the corners).
 R_ON = 3.0
+R_ON_MODE = 12.0
 
 
 class TrimError(ValueError):
@@ -32,10 +37,19 @@ class Choice:
     code: int
     predicted: float
     residual: float  # predicted - target, in volts
+    target: float = HIGH
 
     @property
     def residual_pct(self):
-        return 100.0 * self.residual / TARGET
+        return 100.0 * self.residual / self.target
+
+    @property
+    def miss(self):
+        return abs(self.residual_pct) > MISS_PCT
+
+    @property
+    def label(self):
+        return f"{self.target:.1f}".replace(".", "v")
 
 
 def below(code, ron=R_ON, rfix=R_FIX, rstep=R_STEP):
@@ -50,8 +64,17 @@ def below(code, ron=R_ON, rfix=R_FIX, rstep=R_STEP):
     return rfix + (15 - code) * rstep + ron * beneath / (ron + beneath)
 
 
-def gain(code, ron=R_ON):
-    return 1.0 + R_TOP / below(code, ron)
+def top(mode=HIGH, ron_mode=R_ON_MODE):
+    """Resistance from VOUT to VFB. In 1.0 V mode the short lies across the segment next to VFB."""
+    if mode == HIGH:
+        return R_TOP
+    if mode == LOW:
+        return R_TOP - R_SHORTED + R_SHORTED * ron_mode / (R_SHORTED + ron_mode)
+    raise TrimError(f"output mode {mode!r} is neither 1.2 nor 1.0 V")
+
+
+def gain(code, ron=R_ON, mode=HIGH, ron_mode=R_ON_MODE):
+    return 1.0 + top(mode, ron_mode) / below(code, ron)
 
 
 def reading(value):
@@ -70,45 +93,54 @@ def reading(value):
     if not math.isfinite(value):
         raise TrimError(f"VOUT reading {value} is not finite")
     # The regulator cannot make less than half or more than twice its target when it regulates at all.
-    if not 0.5 * TARGET <= value <= 2.0 * TARGET:
+    if not 0.5 * HIGH <= value <= 2.0 * HIGH:
         raise TrimError(f"VOUT reading {value:g} V is not a regulating output")
     return value
 
 
-def predict(vout_centre, code, ron=R_ON):
-    """VOUT expected at `code` from the reading at the centre code."""
-    return reading(vout_centre) * gain(code, ron) / gain(CENTRE, ron)
+def predict(vout_centre, code, ron=R_ON, mode=HIGH, ron_mode=R_ON_MODE):
+    """VOUT expected at `code` in `mode` from the reading at the centre code in 1.2 V mode."""
+    return reading(vout_centre) * gain(code, ron, mode, ron_mode) / gain(CENTRE, ron)
 
 
-def choose(vout_centre, target=TARGET, ron=R_ON):
-    """The code that brings VOUT nearest the target, with its predicted residual.
-
-    On an exact tie the lower code wins, so the choice never depends on the order of the search.
-    """
+def choose(vout_centre, mode=HIGH, ron=R_ON, ron_mode=R_ON_MODE):
+    """The code that brings VOUT nearest the mode's target, with its predicted residual."""
     vout_centre = reading(vout_centre)
+    top(mode)
     best = None
     for code in CODES:
-        predicted = predict(vout_centre, code, ron)
-        error = abs(predicted - target)
-        if best is None or error < abs(best.residual):
-            best = Choice(code, predicted, predicted - target)
+        predicted = predict(vout_centre, code, ron, mode, ron_mode)
+        error = abs(predicted - mode)
+        if best is None or error < abs(best.residual) - TIE_VOLTS:
+            best = Choice(code, predicted, predicted - mode, mode)
     return best
 
 
+def choose_both(vout_centre, ron=R_ON, ron_mode=R_ON_MODE):
+    """A code for each mode, from one reading at code 8 in 1.2 V mode."""
+    return tuple(choose(vout_centre, mode, ron, ron_mode) for mode in MODES)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pick the RASLO trim code from a reading at code 8.")
-    parser.add_argument("vout", help="VOUT at the centre code, in volts")
-    parser.add_argument("--ron", type=float, default=R_ON, help="switch on-resistance in ohms")
+    parser = argparse.ArgumentParser(description="Pick the RASLO trim codes of both modes from a reading at code 8.")
+    parser.add_argument("vout", help="VOUT at the centre code in 1.2 V mode, in volts")
+    parser.add_argument("--ron", type=float, default=R_ON, help="trim switch on-resistance in ohms")
+    parser.add_argument("--ron-mode", type=float, default=R_ON_MODE, help="R_top short on-resistance in ohms")
     arguments = parser.parse_args(argv)
     try:
-        choice = choose(arguments.vout, ron=arguments.ron)
+        choices = choose_both(arguments.vout, ron=arguments.ron, ron_mode=arguments.ron_mode)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
-    print(f"code = {choice.code}")
-    print(f"vout_predicted_v = {choice.predicted:.6f}")
-    print(f"residual_pct = {choice.residual_pct:.4f}")
-    return 0
+    for choice in choices:
+        print(f"code_{choice.label} = {choice.code}")
+        print(f"vout_predicted_{choice.label}_v = {choice.predicted:.6f}")
+        print(f"residual_{choice.label}_pct = {choice.residual_pct:.4f}")
+    misses = [choice for choice in choices if choice.miss]
+    for choice in misses:
+        print(f"trim: miss in {choice.target:.1f} V mode, code {choice.code} leaves {choice.residual_pct:+.2f}%",
+              file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

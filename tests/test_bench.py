@@ -32,9 +32,32 @@ def test_missing_environment_fails(monkeypatch):
 def test_frame_sets_each_code_bit():
     setting = {"header": "h", "netlist": "n"}
     lines = "\n".join(bench.frame(setting, 2.5, "1m", 10))
-    assert "code0=0 code1=1 code2=0 code3=1" in lines
+    assert "code0=0 code1=1 code2=0 code3=1 mode=0" in lines
 
 
+def test_frame_sets_the_low_mode():
+    lines = "\n".join(bench.frame({"header": "h", "netlist": "n"}, 2.5, "1m", 8, mode=bench.LOW))
+    assert "mode=1" in lines
+
+
+@pytest.mark.parametrize("text, mode", [(None, bench.HIGH), ("0", bench.HIGH), ("0.0", bench.HIGH), ("1", bench.LOW), ("1.0", bench.LOW)])
+def test_output_mode_from_the_sign_off(monkeypatch, text, mode):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_MODE", text)
+    assert bench.output_mode() == mode
+
+
+@pytest.mark.parametrize("text", ["", "high", "0.5", "2"])
+def test_garbled_output_mode_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_MODE", text)
+    with pytest.raises(bench.BenchError):
+        bench.output_mode()
+
+
+def test_running_state_takes_the_mode_target():
+    assert "v(vout)=1 " in bench.running(bench.LOW) + " " and "v(vout)=1.2" in bench.running(bench.HIGH)
 
 def test_command_exits_non_zero_on_a_failed_simulation(capsys):
     def failing():

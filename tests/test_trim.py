@@ -99,9 +99,87 @@ def test_code_outside_range_fails():
 def test_command_line(capsys):
     assert trim.main(["1.19"]) == 0
     out = capsys.readouterr().out
-    assert "code = 10" in out
+    assert "code_1v2 = 10" in out and "code_1v0 = 10" in out
+
+
+def test_command_line_reports_a_miss(capsys):
+    # 1.15 V is 4.2% low: code 15 leaves -1.33% in 1.2 V mode and -1.83% in 1.0 V mode
+    assert trim.main(["1.15"]) == 1
+    captured = capsys.readouterr()
+    assert "code_1v2 = 15" in captured.out
+    assert "miss in 1.2 V mode" in captured.err and "miss in 1.0 V mode" in captured.err
+
+
+def test_command_line_miss_in_one_mode_only(capsys):
+    # 2.4% low: the 1.2 V mode reaches it with code 14 or 15, the 1.0 V mode's smaller steps do not
+    reading = 1.2 * (1 - 0.030)
+    choices = trim.choose_both(reading)
+    assert not choices[0].miss and choices[1].miss
+    assert trim.main([str(reading)]) == 1
+    assert "miss in 1.0 V mode" in capsys.readouterr().err
 
 
 def test_command_line_garbled(capsys):
     assert trim.main(["1,19"]) == 2
     assert "not a number" in capsys.readouterr().err
+
+
+def test_hand_computed_ladder_with_switch_resistance():
+    # code 8 with 3 Ohm across the 9 steps beneath it: 11328 + 7 * 96 + 3 * 864 / 867 = 12002.98962 Ohm
+    assert trim.below(8, ron=3.0) == pytest.approx(12002.98962, abs=1e-5)
+    # 1.2 V mode: 0.6 * (1 + 12000 / 12002.98962) = 1.199850556
+    assert 0.6 * trim.gain(8, ron=3.0) == pytest.approx(1.199850556, abs=1e-9)
+    # 1.0 V mode with 12 Ohm across the 4 kOhm segment: 8000 + 4000 * 12 / 4012 = 8011.96411 Ohm,
+    # so 0.6 * (1 + 8011.96411 / 12002.98962) = 1.000498427
+    assert trim.top(trim.LOW, ron_mode=12.0) == pytest.approx(8011.96411, abs=1e-5)
+    assert 0.6 * trim.gain(8, ron=3.0, mode=trim.LOW, ron_mode=12.0) == pytest.approx(1.000498427, abs=1e-9)
+    # code 0 with 3 Ohm across one step: 11328 + 15 * 96 + 3 * 96 / 99 = 12770.90909 Ohm
+    assert trim.below(0, ron=3.0) == pytest.approx(12770.90909, abs=1e-5)
+
+
+def test_mode_switch_resistance_moves_only_the_low_mode():
+    assert trim.gain(8, mode=trim.HIGH, ron_mode=0.0) == trim.gain(8, mode=trim.HIGH, ron_mode=50.0)
+    assert trim.gain(8, mode=trim.LOW, ron_mode=50.0) > trim.gain(8, mode=trim.LOW, ron_mode=0.0)
+
+
+def test_low_mode_steps_and_range():
+    # about 0.32% a step and -2.4% to +2.4% around code 8
+    ratio = [trim.gain(code, mode=trim.LOW) / trim.gain(8, mode=trim.LOW) for code in trim.CODES]
+    assert 100 * (ratio[0] - 1) == pytest.approx(-2.4, abs=0.15)
+    assert 100 * (ratio[15] - 1) == pytest.approx(2.4, abs=0.15)
+    steps = [100 * (ratio[code + 1] - ratio[code]) for code in range(15)]
+    assert 0.28 < min(steps) and max(steps) < 0.36
+
+
+@pytest.mark.parametrize("code", list(trim.CODES))
+def test_every_low_mode_code_is_found_from_its_own_reference(code):
+    vreff = trim.LOW / trim.gain(code, mode=trim.LOW)
+    choice = trim.choose(vreff * trim.gain(trim.CENTRE), mode=trim.LOW)
+    assert choice.code == code and abs(choice.residual) < 1e-9 and choice.target == trim.LOW
+
+
+def test_one_reading_gives_a_code_for_each_mode():
+    high, low = trim.choose_both(1.188)
+    assert (high.target, low.target) == (trim.HIGH, trim.LOW)
+    assert high.code in (10, 11) and low.code > high.code
+    assert low.predicted == pytest.approx(1.188 * trim.gain(low.code, mode=trim.LOW) / trim.gain(8), rel=1e-12)
+
+
+@pytest.mark.parametrize("mode", trim.MODES)
+@pytest.mark.parametrize("code", [0, 7, 14])
+def test_two_codes_equally_near_take_the_lower(code, mode):
+    low, high = trim.gain(code, mode=mode), trim.gain(code + 1, mode=mode)
+    centre = mode * 2 / (low + high) * trim.gain(trim.CENTRE)
+    choice = trim.choose(centre, mode=mode)
+    assert choice.code == code
+    assert abs(choice.residual) == pytest.approx(abs(centre * high / trim.gain(trim.CENTRE) - mode), abs=1e-12)
+
+
+@pytest.mark.parametrize("reading, missed", [(1.2, False), (1.194, False), (1.16, False), (1.155, True), (1.25, True)])
+def test_miss_beyond_half_a_percent(reading, missed):
+    assert trim.choose(reading).miss is missed
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(trim.TrimError):
+        trim.choose(1.2, mode=1.1)
