@@ -14,8 +14,8 @@ CELLS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
 # testbench, the figures it prints, and the checks that a finished run has made
 TESTBENCHES = {
-    "trim_decoder_tb": (("failures",), 2 * 32 * 32),
-    "trim_decoder_reset_tb": (("failures", "unknown_outputs"), 23),
+    "trim_decoder_tb": (("failures",), 2 * 64 * 64),
+    "trim_decoder_reset_tb": (("failures", "unknown_outputs"), 29),
 }
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 # Lines that each counted event prints, so that a count and its lines must agree.

@@ -13,7 +13,8 @@ set_input_delay -min 0 -clock bank_clock [all_inputs]
 set_input_transition 1 [all_inputs]
 
 # SEL drives the gate of one ladder switch (200 um by 0.13 um, about 0.3 pF when on) over a short
-# wire. The switches hold no state, so only the setup side gets a budget.
+# wire, and HIGH the 2 um by 0.5 um hv NMOS gate of the mode level shifter (a few fF) over a longer
+# one, so the same load covers both. Neither holds state, so only the setup side gets a budget.
 set_output_delay -max 2 -clock bank_clock [all_outputs]
 set_output_delay -min 0 -clock bank_clock [all_outputs]
 set_load 0.35 [all_outputs]
