@@ -8,7 +8,8 @@ XRtop3 top2 vfb vss rppd w=2u l=30.683u $ 4.000 kOhm, shorted in 1.0 V mode
 
 * R_top short
 * The segment next to VFB is shorted, where the source sits at 0.6 V and VIN gives 1.65 V of drive or more.
-XMshort top2 short vfb vss sg13_hv_nmos w=200u l=0.45u ng=20 as=60p ad=60p ps=212u pd=212u $ Ron 20 Ohm at ss_hot, 2.25 V
+* Its Ron adds to the 8 kOhm of the 1.0 V ratio, about 50 uV of output an Ohm.
+XMshort top2 short vfb vss sg13_hv_nmos w=200u l=0.45u ng=20 as=60p ad=60p ps=212u pd=212u $ Ron 12.0 Ohm at tt, 7.3 to 20.7 Ohm over the corners
 
 * lower leg
 XRfix vfb n15 vss rppd w=2u l=87.390u $ 11.328 kOhm at tt, same width as the top leg for ratio tracking
