@@ -29,6 +29,8 @@ Vlevel_high level_high 0 {vddd*(1-mode)}
 save v(vout) i(vlatch) v(level_low) v(level_high)
 
 * MODE pin to the other mode at 20 us and back at 220 us, 1 ns edges
+* The pin's source in frame.sp is DC. alter gives it a PWL but takes plain numbers,
+* so the two levels are read from the sources above after an operating point.
 op
 let low = v(level_low)
 let high = v(level_high)
