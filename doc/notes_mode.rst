@@ -30,9 +30,12 @@ ff_hot    2.75   11.7   9.9 pA      1.000726 V        1.200127 V
 
 The 12 Ohm at tt puts the 1.0 V output 0.6 mV above the zero-Ron ratio,
 about a fifth of a trim step, and the spread over the corners (7.3 to
-20.7 Ohm) is 0.7 mV of output. We kept 200 um, because twice the width would
-halve both but double the 0.4 pF of gate that couples the VIN-level gate
-drive onto VFB.
+20.7 Ohm) is 0.7 mV of output. We kept 200 um. Twice the width would halve
+both, but it would double the 0.4 pF of gate that couples the VIN-level
+gate drive onto VFB. With 200 um the psrr testbench reads 63.1 dB at
+100 kHz and 48.7 dB at 1 MHz in 1.0 V mode at tt, against 50.4 and 34.8 dB
+in 1.2 V mode (``signoff sim signoff/raslo.toml psrr --corner tt --at
+mode=0,1 --schematic``).
 
 Open ladder switches leak at ff_hot
 -----------------------------------
@@ -131,6 +134,23 @@ No discharge path for the change from 1.2 to 1.0 V
   and its end would be a load release with a fast edge, the case whose
   1 ns peak is already over 2 V. With no pulse there is nothing to fire on a
   VIN ramp, a VDDD loss or a first enable.
+
+A copy of the tt deck at 0 mA with a 5 ns step limit and trtol=1 read the
+same to 1 ns and 0.1 mV (1.028 and 0.776 us, 0.99346 and 1.20349 V).
+
+Starting in 1.0 V mode, the same testbench reads 0.9935 to 1.2035 V and
+settles within 1.03 us at tt at both loads (``signoff sim
+signoff/raslo.toml modechange --corner tt --at mode=1 --schematic``).
+
+First enable in 1.0 V mode
+  The startup testbench in 1.0 V mode settles at 1.0019 V under 10 mA and
+  1.0022 V under 0.1 mA, in 1.284 ms, with a highest output of 1.0022 V
+  (``signoff sim signoff/raslo.toml startup --corner tt --at mode=1
+  --schematic``). The 0.19% above the ladder's ratio is the same as in
+  1.2 V mode, where this testbench reads 1.2015 V, so it comes from the
+  reference and the amplifier and is trimmed out with it. The rows
+  function_typical and function_corners print this run as missed, because
+  their limits are the 1.2 V mode's.
 
 The MODE pin of frame.sp is a DC source
   The testbench includes frame.sp, whose MODE source is DC. The control
