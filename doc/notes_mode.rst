@@ -138,6 +138,14 @@ No discharge path for the change from 1.2 to 1.0 V
 A copy of the tt deck at 0 mA with a 5 ns step limit and trtol=1 read the
 same to 1 ns and 0.1 mV (1.028 and 0.776 us, 0.99346 and 1.20349 V).
 
+At the six crossings of benches/crossings.toml the lowest output is
+0.9731 V (ss_bcs_cold, 0 mA), the highest 1.2114 V and the longest settling
+1.16 us (ff_wcs_hot, 0 mA) (``signoff sim benches/crossings.toml modechange
+--corner ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+--samples 0 --schematic``). The level shifter's working deck behaves at
+those crossings as at the corners, with 39 to 151 nA from VIN while 1.2 V is
+requested.
+
 Starting in 1.0 V mode, the same testbench reads 0.9935 to 1.2035 V and
 settles within 1.03 us at tt at both loads (``signoff sim
 signoff/raslo.toml modechange --corner tt --at mode=1 --schematic``).
