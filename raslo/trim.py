@@ -26,6 +26,14 @@ R_STEP = 96.0
 # and the R_top short (VIN 2.5 V, about 12.0 Ohm; 7 to 21 Ohm over the corners).
 R_ON = 3.0
 R_ON_MODE = 12.0
+# An open trim switch leaks I0 (1 - exp(-V / VT)) exp(V / Vd) with V across it, fitted to the
+# 15 open switches of code 0 in a working deck of the ladder. At 27 C and tt this is 25 uV of output
+# on code 0; at ff_hot (I0 = 160.7 nA, Vd = 0.471 V, VT at 85 C) it is 1.3 mV.
+LEAK_27C = (2.571e-9, 0.416, 0.025852)
+# VFB as regulated, where the leakage is evaluated
+VFB = 0.6
+# fixed-point passes for the leakage, far more than the 3 or 4 that reach 1 pV
+LEAK_PASSES = 20
 
 
 class TrimError(ValueError):
@@ -52,16 +60,62 @@ class Choice:
         return f"{self.target:.1f}".replace(".", "v")
 
 
-def below(code, ron=R_ON, rfix=R_FIX, rstep=R_STEP):
-    """Resistance from VFB to VSS with switch `code` closed.
+def below(code, ron=R_ON, rfix=R_FIX, rstep=R_STEP, leak=None):
+    """Resistance from VFB to VSS with switch `code` closed, as VFB over the current it draws.
 
-    The fixed leg and the steps above the switch are in series; the closed switch lies across the code + 1 steps
-    beneath it, down to VSS.
+    Without leakage the fixed leg and the steps above the switch are in series, and the closed switch lies
+    across the code + 1 steps beneath it, down to VSS. With `leak` = (I0, Vd, VT) every open switch also
+    draws its leakage at its node's voltage.
     """
     if code not in CODES:
         raise TrimError(f"trim code {code!r} is outside 0 to 15")
-    beneath = (code + 1) * rstep
-    return rfix + (15 - code) * rstep + ron * beneath / (ron + beneath)
+    if leak is None:
+        beneath = (code + 1) * rstep
+        return rfix + (15 - code) * rstep + ron * beneath / (ron + beneath)
+    return VFB / (VFB - ladder_nodes(code, ron, rfix, rstep, leak)[15]) * rfix
+
+
+def ladder_nodes(code, ron, rfix, rstep, leak):
+    """Voltages of ladder nodes 0 to 15 with VFB held at VFB, by nodal analysis of the chain."""
+    current0, slope, thermal = leak
+    sinks = [0.0] * 16
+    nodes = None
+    for _ in range(LEAK_PASSES):
+        previous = nodes
+        nodes = chain(code, ron, rfix, rstep, sinks)
+        sinks = [0.0 if node == code else
+                 current0 * (1.0 - math.exp(-volts / thermal)) * math.exp(volts / slope)
+                 for node, volts in enumerate(nodes)]
+        if previous is not None and max(abs(a - b) for a, b in zip(nodes, previous)) < 1e-12:
+            return nodes
+    raise TrimError(f"ladder leakage at code {code} did not converge in {LEAK_PASSES} passes")
+
+
+def chain(code, ron, rfix, rstep, sinks):
+    """Node voltages of the ladder with fixed current sinks on its nodes, by the tridiagonal (Thomas) solve.
+
+    Rows run from node 15 down to node 0. Node 15 hangs from VFB through the fixed leg, node 0 sits on VSS
+    through one step, and the closed switch adds its conductance at its node.
+    """
+    step = 1.0 / rstep
+    # an ideal switch (Ron of 0) is taken as 1 nOhm
+    closed = 1.0 / max(ron, 1e-9)
+    diagonal, right = [], []
+    for node in range(15, -1, -1):
+        above = 1.0 / rfix if node == 15 else step
+        diagonal.append(above + step + (closed if node == code else 0.0))
+        right.append((VFB / rfix if node == 15 else 0.0) - sinks[node])
+    # forward sweep, every off-diagonal being -step
+    for row in range(1, 16):
+        factor = -step / diagonal[row - 1]
+        diagonal[row] -= factor * -step
+        right[row] -= factor * right[row - 1]
+    volts = [0.0] * 16
+    volts[15] = right[15] / diagonal[15]
+    for row in range(14, -1, -1):
+        volts[row] = (right[row] + step * volts[row + 1]) / diagonal[row]
+    # rows ran from node 15 down, so row r is node 15 - r
+    return volts[::-1]
 
 
 def top(mode=HIGH, ron_mode=R_ON_MODE):
@@ -73,8 +127,8 @@ def top(mode=HIGH, ron_mode=R_ON_MODE):
     raise TrimError(f"output mode {mode!r} is neither 1.2 nor 1.0 V")
 
 
-def gain(code, ron=R_ON, mode=HIGH, ron_mode=R_ON_MODE):
-    return 1.0 + top(mode, ron_mode) / below(code, ron)
+def gain(code, ron=R_ON, mode=HIGH, ron_mode=R_ON_MODE, leak=LEAK_27C):
+    return 1.0 + top(mode, ron_mode) / below(code, ron, leak=leak)
 
 
 def reading(value):

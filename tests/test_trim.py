@@ -5,18 +5,24 @@ from raslo import trim
 
 
 def ladder_output(vreff, code, ron=trim.R_ON):
-    # the closed switch across the code + 1 steps beneath it
-    beneath = (code + 1) * trim.R_STEP
-    return vreff * (1 + trim.R_TOP / (trim.R_FIX + (15 - code) * trim.R_STEP + ron * beneath / (ron + beneath)))
+    # the closed switch across the code + 1 steps beneath it, and the open switches' leakage at 27 C
+    return vreff * (1 + trim.R_TOP / trim.below(code, ron, leak=trim.LEAK_27C))
+
+
+def test_ladder_output_without_leakage_is_the_series_formula():
+    beneath = 9 * trim.R_STEP
+    series = trim.R_FIX + 7 * trim.R_STEP + trim.R_ON * beneath / (trim.R_ON + beneath)
+    assert trim.below(8) == pytest.approx(series, abs=1e-9)
+    assert trim.below(8, leak=(0.0, 0.4, 0.0258)) == pytest.approx(series, abs=1e-8)
 
 
 def test_centre_code_gives_twice_vreff():
-    assert trim.gain(8, ron=0.0) == pytest.approx(2.0, abs=1e-12)
+    assert trim.gain(8, ron=0.0, leak=None) == pytest.approx(2.0, abs=1e-12)
 
 
 def test_ladder_ends_match_the_plan():
-    assert 0.6 * trim.gain(0, ron=0.0) == pytest.approx(1.16391, abs=2e-5)
-    assert 0.6 * trim.gain(15, ron=0.0) == pytest.approx(1.23559, abs=2e-5)
+    assert 0.6 * trim.gain(0, ron=0.0, leak=None) == pytest.approx(1.16391, abs=2e-5)
+    assert 0.6 * trim.gain(15, ron=0.0, leak=None) == pytest.approx(1.23559, abs=2e-5)
 
 
 def test_higher_code_gives_higher_output():
@@ -128,11 +134,11 @@ def test_hand_computed_ladder_with_switch_resistance():
     # code 8 with 3 Ohm across the 9 steps beneath it: 11328 + 7 * 96 + 3 * 864 / 867 = 12002.98962 Ohm
     assert trim.below(8, ron=3.0) == pytest.approx(12002.98962, abs=1e-5)
     # 1.2 V mode: 0.6 * (1 + 12000 / 12002.98962) = 1.199850556
-    assert 0.6 * trim.gain(8, ron=3.0) == pytest.approx(1.199850556, abs=1e-9)
+    assert 0.6 * trim.gain(8, ron=3.0, leak=None) == pytest.approx(1.199850556, abs=1e-9)
     # 1.0 V mode with 12 Ohm across the 4 kOhm segment: 8000 + 4000 * 12 / 4012 = 8011.96411 Ohm,
     # so 0.6 * (1 + 8011.96411 / 12002.98962) = 1.000498427
     assert trim.top(trim.LOW, ron_mode=12.0) == pytest.approx(8011.96411, abs=1e-5)
-    assert 0.6 * trim.gain(8, ron=3.0, mode=trim.LOW, ron_mode=12.0) == pytest.approx(1.000498427, abs=1e-9)
+    assert 0.6 * trim.gain(8, ron=3.0, mode=trim.LOW, ron_mode=12.0, leak=None) == pytest.approx(1.000498427, abs=1e-9)
     # code 0 with 3 Ohm across one step: 11328 + 15 * 96 + 3 * 96 / 99 = 12770.90909 Ohm
     assert trim.below(0, ron=3.0) == pytest.approx(12770.90909, abs=1e-5)
 
@@ -183,3 +189,22 @@ def test_miss_beyond_half_a_percent(reading, missed):
 def test_unknown_mode_fails():
     with pytest.raises(trim.TrimError):
         trim.choose(1.2, mode=1.1)
+
+
+def test_hand_computed_constant_leakage():
+    # 100 nA out of each of nodes 1 to 15 at code 0, with 3 Ohm across the bottom step (2.909091 Ohm):
+    # VFB = I (11328 + 15 * 96 + 2.909091) - 100 nA (120 * 96 + 15 * 2.909091), so I = 47.07232 uA
+    # and R_below = 0.6 V / I = 12746.3434 Ohm
+    constant = (1e-7, 1e12, 1e-12)
+    assert trim.below(0, ron=3.0, leak=constant) == pytest.approx(12746.3434, abs=1e-3)
+
+
+def test_leakage_raises_the_output_most_on_code_0():
+    hot = (160.7e-9, 0.471, 0.030860)  # ff_hot, 85 C
+    shifts = [0.6 * (trim.gain(code, leak=hot) - trim.gain(code, leak=None)) for code in (0, 8, 15)]
+    # about 1.3 mV on code 0, 0.2 mV on code 8 and nothing on code 15 (working deck of the ladder at ff_hot)
+    assert shifts[0] == pytest.approx(1.3e-3, abs=0.2e-3)
+    assert shifts[1] == pytest.approx(0.22e-3, abs=0.05e-3)
+    assert abs(shifts[2]) < 1e-6
+    # at 27 C it is some 25 uV on code 0
+    assert 0.6 * (trim.gain(0) - trim.gain(0, leak=None)) == pytest.approx(25e-6, abs=5e-6)
