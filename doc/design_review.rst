@@ -284,3 +284,71 @@ one more case (T5).
      - Not built, see T2. A mirror ratio of 10 stopped the ring in the
        working deck.
      - the open item slew_path.
+
+Review of the modes and fast-charge plan
+----------------------------------------
+
+The plan of the 1.0 V mode, the fast-charge path and the model's repair was
+read by a fresh reviewer with the specification, the plan and the landed
+netlists, and its cases were worked by hand. These five findings shaped the
+circuits that were then planned in detail (next table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A mode switch gated by EN. When EN falls in 1.0 V mode the decoder
+       opens the short within a nanosecond, the target becomes 1.16 V and
+       the amplifier lifts VOUT to 1.08 to 1.16 V in the 0.1 to 0.3 us
+       before ON falls. An EN glitch shorter than that, or a VDDD collapse
+       with EN high, does the same without turning the regulator off.
+     - serious
+     - The short is never gated by EN and is closed (the 1.0 V ratio)
+       without a valid request, so a disable, a glitch or a loss of VDDD
+       can only lower the target.
+     - startup in 1.0 V mode with its disables, EN glitches and VDDD drop,
+       row startup_overshoot_1v0 (at most 1.05 V); the logic testbench and
+       reset test check that high follows MODE whatever EN is.
+   * - R19
+     - A fast-charge release sensed as VREFF within 1% of VTAP. The closed
+       switch ties the two nodes, so the path releases at once, or 9.5% low
+       with a weak switch, and leaves the last percent to the 3 MOhm. With
+       ON low and the switch closed, the hold-down and the tap fight and ON
+       never returns.
+     - serious
+     - An RC timer alone releases the switch, and the switch is forced open
+       whenever ON is low.
+     - startup at every corner in both modes, rows startup_fast and
+       startup_fast_1v0 (at most 0.5 ms); the filter's own rows.
+   * - R20
+     - The 1.0 V mode made by resistance below the ladder. Steps shrink to
+       0.21% and the range to -1.64% to +1.55%, so a part 2.4% low (3 sigma)
+       trims only to -0.89%. The 30 seeds would all pass.
+     - moderate
+     - The R_top short, with steps of about 0.32% and a range of about
+       -2.4% to +2.4%.
+     - trim in 1.0 V mode over 30 samples (rows trimmed_output_1v0,
+       trim_misses_1v0); the trim procedure's tests of the range.
+   * - R21
+     - The model's 1 us load step with one pass-device transconductance
+       taken at 10 mA. VGATE moves half as far as on the transistors and
+       the model's dip is about 20 mV against 43 mV.
+     - moderate
+     - A large-signal law of the pass device in the model.
+     - not built yet; on the open items as the model's pin behaviour.
+   * - R22
+     - Rows and benches in 1.0 V mode. The VCO model draws iload over 1.2 V,
+       so 10 mA is 8.3 mA at 1.0 V, the absolute limits of the 1.2 V rows
+       cannot hold, and the light-load gain margin falls to about 5.2 dB.
+     - minor
+     - Own rows with 1.000 V limits of the same percentages, a current
+       source as the VCO's bias in 1.0 V mode, and the gain margin as a row
+       in both modes.
+     - every bench once per mode through its parameter mode; rows
+       gain_margin and gain_margin_1v0.
