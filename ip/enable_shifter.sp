@@ -79,6 +79,23 @@ XMqbp2 qb q qb_mid vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMqbn1 qb armed vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
 XMqbn2 qb q vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
 
+* fast-charge timer
+* The switch closes as ON rises and opens once the timer node crosses the inverter
+* threshold. The node is emptied at once while ON is low, so the switch closes again only
+* after ON has fallen and risen.
+XMtmrsrc tmr_src ibias_aux vin vin sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.1 uA, one unit
+XMtmrsw tmr onb tmr_src vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges only while ON is high
+XMtmrclr tmr onb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the timer at once
+XCtmr tmr vss cap_cmim w=81.6u l=81.6u $ 10 pF, about 120 us to the inverter threshold at 0.1 uA
+XMtmr1p running tmr vin vin sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low crossing current
+XMtmr1n running tmr vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low crossing current
+
+* chargeb = not (on and running)
+XMchgp1 chargeb on vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMchgp2 chargeb running vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMchgn1 chargeb on chg_mid vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
+XMchgn2 chg_mid running vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
+
 * output drivers
 XMonbp onb q vin vin sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the VREFF hold-down gate
 XMonbn onb q vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the VREFF hold-down gate

@@ -38,4 +38,14 @@ XM3 vss vreff vss vss sg13_hv_nmos w=733.4u l=10u ng=20 as=150.35p ad=139.35p ps
 * Hold-down switch
 XM12 vreff onb vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel keeps leakage in the pA range
 
+* Fast-charge switch
+* Across the chain at the tap end, VREFF on the shared middle drain. Both sides sit near
+* 0.6 V, so an hv NMOS with its gate at VIN conducts, and with the gate at VSS it leaks
+* only through its junctions.
+XMch vtap charge vreff vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ about 1 kOhm at ss_cold, 6 fC of channel charge
+
+* switch driver, low side on VSS so that the open gate carries no VIN ripple
+XMchp charge chargeb vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+XMchn charge chargeb vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the gate at VSS
+
 .ends ref_filter
