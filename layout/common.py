@@ -20,6 +20,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "NWell": (31, 0),
     "Substrate": (40, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),

@@ -1,4 +1,4 @@
-"""Reference noise filter: rhigh chain, MOS capacitor rows under the MIM plates, hold-down switch."""
+"""Reference noise filter: rhigh chain, MOS capacitor rows under the MIM plates, hold-down and fast-charge switches."""
 
 from layout.common import box, device, label, place, via
 
@@ -36,7 +36,14 @@ VREFF_SPINE = (-3.6, -1.6)
 VSS_SPINE = (208.6, 210.6)
 SWITCH_X = -4.5
 SWITCH_Y = 0.2
-LEFT_EDGE = -7.5
+LEFT_EDGE = -13.5
+
+# fast-charge switch below the VREFF spine, its driver further out at the tap end
+CHARGE_X = -3.6
+CHARGE_Y = -18.0
+DRIVER_X = -8.0
+DRIVER_N_Y = -18.0
+DRIVER_P_Y = -14.0
 
 
 def draw(layout):
@@ -45,6 +52,8 @@ def draw(layout):
     draw_plates(top)
     draw_chain(top)
     draw_switch(top)
+    draw_charge_switch(top)
+    draw_driver(top)
     return top
 
 
@@ -169,6 +178,69 @@ def draw_switch(top):
     box(top, "Cont", x0 - 0.7, gate_y - 0.08, x0 - 0.54, gate_y + 0.08)
     box(top, "Metal1", LEFT_EDGE, gate_y - 0.2, x0 - 0.49, gate_y + 0.2)
     label(top, "Metal1", "onb", LEFT_EDGE, gate_y - 0.2, LEFT_EDGE + 1.5, gate_y + 0.2)
+
+
+def draw_charge_switch(top):
+    layout = top.layout()
+    switch = device(layout, "nmosHV", w="4u", l="0.5u", ng=2)
+    place(top, switch, CHARGE_X, CHARGE_Y)
+    x, y = CHARGE_X, CHARGE_Y
+
+    # both sources down onto the VTAP wire
+    for strip in (0.07, 1.83):
+        box(top, "Metal1", x + strip, y - 0.3, x + strip + 0.16, y)
+    box(top, "Metal1", x + 0.07, TOP_SEGMENT_Y - (SEGMENTS - 1) * SEGMENT_PITCH + 0.8, x + 1.99, y - 0.3)
+
+    # shared drain up onto the VREFF spine, which runs down to meet it
+    box(top, "Metal1", x + 0.95, y + 2, x + 1.11, y + 3.5)
+    box(top, "Metal1", x + 0.6, y + 3.4, x + 1.4, y + 4.2)
+    via(top, "Metal1", "Metal2", x + 1.0, y + 3.8, columns=2, rows=2)
+    box(top, "Metal2", VREFF_SPINE[0], y + 3.3, VREFF_SPINE[1], TOP_SEGMENT_Y + 0.5)
+
+    # gates joined above the device, contacted to the left
+    box(top, "GatPoly", x - 0.9, y + 2.18, x + 1.72, y + 2.58)
+    box(top, "Cont", x - 0.8, y + 2.30, x - 0.64, y + 2.46)
+    box(top, "Metal1", DRIVER_X + 0.95, y + 2.25, x - 0.59, y + 2.51)
+
+
+def draw_driver(top):
+    """CMOS inverter from chargeb to the switch gate, with its own ties."""
+    layout = top.layout()
+    nmos = device(layout, "nmosHV", w="1u", l="0.5u", ng=1)
+    pmos = device(layout, "pmosHV", w="1u", l="0.5u", ng=1)
+    ptap = device(layout, "ptap1", w="1u", l="1u")
+    ntap = device(layout, "ntap1", w="1u", l="1u")
+    x = DRIVER_X
+    place(top, nmos, x, DRIVER_N_Y)
+    place(top, pmos, x, DRIVER_P_Y)
+    place(top, ptap, x - 3.0, DRIVER_N_Y)
+    place(top, ntap, x - 2.4, DRIVER_P_Y)
+
+    # one well and one thick-oxide area for the pair
+    box(top, "NWell", x - 2.64, DRIVER_P_Y - 0.62, x + 1.8, DRIVER_P_Y + 1.62)
+    box(top, "ThickGateOx", x - 0.62, DRIVER_N_Y - 0.52, x + 1.8, DRIVER_P_Y + 1.62)
+
+    # common gate, chargeb in from the cell edge
+    box(top, "GatPoly", x + 0.34, DRIVER_N_Y + 1.18, x + 0.84, DRIVER_P_Y - 0.18)
+    gate_y = (DRIVER_N_Y + DRIVER_P_Y) / 2 + 0.5
+    box(top, "Cont", x + 0.51, gate_y - 0.08, x + 0.67, gate_y + 0.08)
+    box(top, "Metal1", LEFT_EDGE, gate_y - 0.15, x + 0.73, gate_y + 0.15)
+    label(top, "Metal1", "chargeb", LEFT_EDGE, gate_y - 0.15, LEFT_EDGE + 1.5, gate_y + 0.15)
+
+    # output, both drains to the switch gate
+    box(top, "Metal1", x + 0.95, DRIVER_N_Y, x + 1.11, DRIVER_P_Y + 1)
+
+    # VSS from the tie to the hold-down source strap
+    box(top, "Metal1", x - 2.92, DRIVER_N_Y, x + 0.23, DRIVER_N_Y + 1)
+    via(top, "Metal1", "Metal2", x - 2.5, DRIVER_N_Y + 0.5, columns=2, rows=2)
+    box(top, "Metal2", x - 2.8, DRIVER_N_Y + 0.2, x - 2.2, SWITCH_Y + 0.45)
+    via(top, "Metal1", "Metal2", x - 2.5, SWITCH_Y + 0.15, columns=2, rows=2)
+    box(top, "Metal1", x - 2.9, SWITCH_Y - 0.25, x - 2.1, SWITCH_Y + 0.55)
+    box(top, "Metal1", x - 2.9, SWITCH_Y, SWITCH_X - 0.8, SWITCH_Y + 0.3)
+
+    # VIN to the source and the well tie
+    box(top, "Metal1", LEFT_EDGE, DRIVER_P_Y, x + 0.23, DRIVER_P_Y + 1)
+    label(top, "Metal1", "vin", LEFT_EDGE, DRIVER_P_Y, LEFT_EDGE + 1.5, DRIVER_P_Y + 1)
 
 
 def top_via(cell, x, y):
