@@ -17,13 +17,20 @@ XRtail amp_supply tail 0 rppd w=1u l=385u
 XMin fold vreff tail tail sg13_hv_pmos w=500u l=2u ng=20 as=150p ad=150p ps=520u pd=520u
 Vfold fold 0 0.5
 
-Xdut vtap vreff onb amp_supply amp_supply 0 ref_filter
+* fast-charge switch, open unless a case closes it
+.param tclose=1 topen=2
+Vcharge chargeb_source 0 pwl(0 {vdd} {tclose} {vdd} {tclose+1n} 0 {topen} 0 {topen+1n} {vdd})
+Rcharge chargeb_source chargeb 1k
+
+Xdut vtap vreff onb chargeb amp_supply 0 ref_filter
 
 .control
 op
 let vtap_v = v(vtap)
 let vreff_v = v(vreff)
-print vtap_v vreff_v
+* leakage of the open switch and the hold-down through the 3 MOhm
+let vreff_offset_pct = abs(vtap_v - vreff_v) / vtap_v * 100
+print vtap_v vreff_v vreff_offset_pct
 
 ac dec 50 1 100k
 let gain_db = vdb(vreff) - vdb(vbg)
@@ -46,5 +53,20 @@ let target = vreff_final_v * 0.99
 meas tran t_settle when v(vreff)=target cross=1
 let filter_settle_ms = (t_settle - 10u) * 1e3
 print filter_settle_ms
+
+* closed switch: the tap charges the capacitor directly
+* The enable latch's timer keeps the switch closed for about 100 us at tt.
+alterparam tclose=10u
+alterparam topen=150u
+reset
+save v(vreff)
+tran 0.1u 300u 0 0.25u
+meas tran vreff_closed_v find v(vreff) at=149u
+let target = vreff_closed_v * 0.998
+meas tran t_charged when v(vreff)=target cross=1
+let charge_settle_us = (t_charged - 10u) * 1e6
+meas tran vreff_open_v find v(vreff) at=155u
+let charge_step_mv = abs(vreff_open_v - vreff_closed_v) * 1e3
+print charge_settle_us charge_step_mv
 .endc
 .end
