@@ -1,22 +1,40 @@
-RASLO start-up from enable, short disables and a VIN interruption
+RASLO start-up from enable, after disables, EN glitches, a VDDD drop and a VIN interruption
 .include ../ip/raslo.sp
 .include vco_model.sp
 .include frame.sp
 
+* cases
+* One case a segment, so that each starts from a settled output. A start takes the bandgap
+* start, the 120 us enable wait and the fast charge, and the switch opens about 120 us after
+* ON rises, so a segment of 0.4 ms also covers the release.
+.param seg=0.4m t0=10u
+.csparam seg={seg}
+.csparam t0={t0}
+
 * supplies
 * VIN rises from zero with EN low, so the run starts from the one state that has no supply.
-Vsup vsup 0 pwl(0 0 5u {vdd} 5.124m {vdd} 5.125m 0 5.127m 0 5.128m {vdd})
+* The last case interrupts VIN for 2 us.
+Vsup vsup 0 pwl(0 0 5u {vdd} {t0+8*seg} {vdd} {t0+8*seg+1u} 0 {t0+8*seg+3u} 0 {t0+8*seg+4u} {vdd})
 Rsup vsup vin 0.5
-Vlogic vlogic 0 {vddd}
+* VDDD drops for 10 us in the fifth case with EN held high.
+Vlogic vlogic 0 pwl(0 {vddd} {t0+4*seg} {vddd} {t0+4*seg+1u} 0 {t0+4*seg+11u} 0 {t0+4*seg+12u} {vddd})
 Rlogic vlogic vddd 10
 
-* enable, then disables of 100, 0.3, 1, 3 and 10 us
-Ven pinen 0 pwl(0 0 10u 0 10.001u {vddd}
-+ 3.51m {vddd} 3.510001m 0 3.61m 0 3.610001m {vddd}
-+ 3.91m {vddd} 3.910001m 0 3.9103m 0 3.910301m {vddd}
-+ 4.21m {vddd} 4.210001m 0 4.211m 0 4.211001m {vddd}
-+ 4.511m {vddd} 4.511001m 0 4.514m 0 4.514001m {vddd}
-+ 4.814m {vddd} 4.814001m 0 4.824m 0 4.824001m {vddd})
+* enable
+* First enable, then disables of 100 and 0.3 us, glitches of 0.05, 0.1, 0.2 and 0.3 us
+* 20 us apart in one case, and disables of 1, 3 and 10 us. The glitches are shorter than
+* the disable delay of 0.1 to 0.3 us, so most of them leave ON high. One that turns ON off
+* restarts the regulator, and the longer glitches then fall into that restart.
+Ven pinen 0 pwl(0 0 {t0} 0 {t0+1n} {vddd}
++ {t0+seg} {vddd} {t0+seg+1n} 0 {t0+seg+100u} 0 {t0+seg+100u+1n} {vddd}
++ {t0+2*seg} {vddd} {t0+2*seg+1n} 0 {t0+2*seg+0.3u} 0 {t0+2*seg+0.3u+1n} {vddd}
++ {t0+3*seg} {vddd} {t0+3*seg+1n} 0 {t0+3*seg+0.05u} 0 {t0+3*seg+0.05u+1n} {vddd}
++ {t0+3*seg+20u} {vddd} {t0+3*seg+20u+1n} 0 {t0+3*seg+20.1u} 0 {t0+3*seg+20.1u+1n} {vddd}
++ {t0+3*seg+40u} {vddd} {t0+3*seg+40u+1n} 0 {t0+3*seg+40.2u} 0 {t0+3*seg+40.2u+1n} {vddd}
++ {t0+3*seg+60u} {vddd} {t0+3*seg+60u+1n} 0 {t0+3*seg+60.3u} 0 {t0+3*seg+60.3u+1n} {vddd}
++ {t0+5*seg} {vddd} {t0+5*seg+1n} 0 {t0+5*seg+1u} 0 {t0+5*seg+1u+1n} {vddd}
++ {t0+6*seg} {vddd} {t0+6*seg+1n} 0 {t0+6*seg+3u} 0 {t0+6*seg+3u+1n} {vddd}
++ {t0+7*seg} {vddd} {t0+7*seg+1n} 0 {t0+7*seg+10u} 0 {t0+7*seg+10u+1n} {vddd})
 Ren pinen en 1k
 
 * tolerance
@@ -25,44 +43,103 @@ Ren pinen en 1k
 * the settled output at code 8 reads the same as at 1e-4.
 .option reltol=1e-3
 
-
 .control
-save v(vout) v(xdut.vreff)
+save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)
+let cases = 9
+let last = t0 + cases * seg
 
-* 10 mA: first enable, every short disable and the VIN interruption
-tran 0.1u 5.43m 0 0.25u
-meas tran vout_v avg v(vout) from=3.4m to=3.5m
-let late = (abs(v(vout) - vout_v) gt 0.01 * vout_v) * (time gt 10u) * (time lt 3.5m)
-let t_settle_ms = (vecmax(late * time) - 10u) * 1e3
-let vout_peak_v = vecmax(v(vout))
-let pick = (time gt 3.51m) * (time lt 3.91m)
-let peak_100us_v = vecmax(v(vout) * pick)
-let pick = (time gt 3.91m) * (time lt 4.21m)
-let peak_0p3us_v = vecmax(v(vout) * pick)
-let pick = (time gt 4.21m) * (time lt 4.511m)
-let peak_1us_v = vecmax(v(vout) * pick)
-let pick = (time gt 4.511m) * (time lt 4.814m)
-let peak_3us_v = vecmax(v(vout) * pick)
-let pick = (time gt 4.814m) * (time lt 5.124m)
-let peak_10us_v = vecmax(v(vout) * pick)
-let pick = time gt 5.124m
-let peak_vin_dip_v = vecmax(v(vout) * pick)
-print t_settle_ms vout_peak_v
-print peak_100us_v peak_0p3us_v peak_1us_v peak_3us_v peak_10us_v peak_vin_dip_v
+* 10 mA, every case
+tran 0.1u $&last 0 0.25u
+let first_end = t0 + seg
+let first_tail = first_end - 20u
+meas tran vout_v avg v(vout) from=$&first_tail to=$&first_end
+let late = (abs(v(vout) - vout_v) gt 0.01 * vout_v) * (time gt t0) * (time lt first_end)
+let t_settle_ms = (vecmax(late * time) - t0) * 1e3
+let vout_peak_heavy_v = vecmax(v(vout))
+
+* highest output in each case
+let index = 0
+let peak = vector(cases)
+while index < cases
+  let pick = (time gt (t0 + index * seg)) * (time lt (t0 + (index + 1) * seg))
+  let peak[index] = vecmax(v(vout) * pick)
+  let index = index + 1
+end
+let peak_enable_v = peak[0]
+let peak_100us_v = peak[1]
+let peak_0p3us_v = peak[2]
+let peak_glitch_v = peak[3]
+let peak_vddd_drop_v = peak[4]
+let peak_1us_v = peak[5]
+let peak_3us_v = peak[6]
+let peak_10us_v = peak[7]
+let peak_vin_dip_v = peak[8]
+print t_settle_ms vout_v vout_peak_heavy_v
+print peak_enable_v peak_100us_v peak_0p3us_v peak_glitch_v peak_vddd_drop_v
+print peak_1us_v peak_3us_v peak_10us_v peak_vin_dip_v
+
+* VREFF at the switch release of the first enable, against the unloaded tap at the end
+let half = vecmax(v(vin)) / 2
+meas tran t_on when v(xdut.on)=$&half rise=1
+meas tran t_release when v(xdut.chargeb)=$&half rise=1 td=$&t_on
+let t_before = t_release - 0.5u
+let t_after = t_release + 2u
+meas tran vreff_before find v(xdut.vreff) at=$&t_before
+meas tran vreff_after find v(xdut.vreff) at=$&t_after
+meas tran vtap_end find v(xdut.vtap) at=$&first_end
+let vreff_release_error_pct = abs(vtap_end - vreff_before) / vtap_end * 100
+let vreff_step_mv = abs(vreff_after - vreff_before) * 1e3
+let t_charge_us = (t_release - t_on) * 1e6
+print t_charge_us vreff_release_error_pct vreff_step_mv
+
 * curve for the datasheet
 set wr_singlescale
 set wr_vecnames
 wrdata startup_10ma.txt v(vout)
 
-* 0.1 mA: first enable and the 100 us disable
+* 0.1 mA, the first five cases
 alterparam iload=0.1m
 reset
-tran 0.1u 3.91m 0 0.25u
-meas tran vout_light_v avg v(vout) from=3.4m to=3.5m
-let late = (abs(v(vout) - vout_light_v) gt 0.01 * vout_light_v) * (time gt 10u) * (time lt 3.5m)
-let t_settle_ms = (vecmax(late * time) - 10u) * 1e3
-let vout_peak_v = vecmax(v(vout))
-print t_settle_ms vout_peak_v
+let light_end = t0 + 5 * seg
+tran 0.1u $&light_end 0 0.25u
+let first_end = t0 + seg
+let first_tail = first_end - 20u
+let half = vecmax(v(vin)) / 2
+meas tran vout_light_v avg v(vout) from=$&first_tail to=$&first_end
+let late = (abs(v(vout) - vout_light_v) gt 0.01 * vout_light_v) * (time gt t0) * (time lt first_end)
+let t_settle_light_ms = (vecmax(late * time) - t0) * 1e3
+let vout_peak_light_v = vecmax(v(vout))
+meas tran t_on_light when v(xdut.on)=$&half rise=1
+let before = (time gt t0) * (time lt t_on_light)
+let vout_before_light_v = vecmax(abs(v(vout)) * before)
+print t_settle_light_ms vout_peak_light_v vout_before_light_v
 wrdata startup_100ua.txt v(vout)
+
+* no load, first enable
+alterparam iload=0
+reset
+let first_end = t0 + seg
+tran 0.1u $&first_end 0 0.25u
+let half = vecmax(v(vin)) / 2
+let vout_peak_idle_v = vecmax(v(vout))
+meas tran t_on_idle when v(xdut.on)=$&half rise=1
+let before = (time gt t0) * (time lt t_on_idle)
+let vout_before_idle_v = vecmax(abs(v(vout)) * before)
+print vout_peak_idle_v vout_before_idle_v
+
+* worst of the loads
+* The runs' readings stay in their own plots, tran1 to tran3.
+let vout_peak_v = tran1.vout_peak_heavy_v
+if tran2.vout_peak_light_v > vout_peak_v
+  let vout_peak_v = tran2.vout_peak_light_v
+end
+if vout_peak_idle_v > vout_peak_v
+  let vout_peak_v = vout_peak_idle_v
+end
+let vout_before_start_v = tran2.vout_before_light_v
+if vout_before_idle_v > vout_before_start_v
+  let vout_before_start_v = vout_before_idle_v
+end
+print vout_peak_v vout_before_start_v
 .endc
 .end
