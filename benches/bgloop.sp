@@ -1,6 +1,8 @@
 RASLO bandgap amplifier loop, Middlebrook injection at vbg
 .include ../ip/bandgap_core.sp
 .include ../ip/bandgap_amp.sp
+.include ../ip/ref_filter.sp
+.param charge=0
 
 * supply and enable
 Vsupply supply 0 {vdd}
@@ -15,8 +17,12 @@ Xbga vin 0 en_hv va vb vbg_amp ibias_ea ibias_aux ready bandgap_amp
 * loads as in the top cell
 XMEA ibias_ea ibias_ea vin vin sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=22u pd=22u $ error amplifier bias diode
 XMAX ibias_aux ibias_aux vin vin sg13_hv_pmos w=2u l=2u as=1.2p ad=1.2p ps=5.2u pd=5.2u $ enable shifter bias diode
-XRF vtap vreff 0 rhigh w=1u l=2027u $ 3 MOhm filter resistor
-XCF vreff 0 cap_cmim w=258u l=258u $ 100 pF filter capacitor
+
+* filter, released, with the fast-charge switch closed when charge is 1
+* The closed switch puts the 100 pF straight onto the tap, as during every soft start.
+Vcharge charge_source 0 {vdd*(1-charge)}
+Rcharge charge_source chargeb 1k
+Xflt vtap vreff 0 chargeb vin 0 ref_filter
 
 * loop injection
 Vinject vbg vbg_amp dc 0 ac 1
