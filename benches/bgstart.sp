@@ -23,21 +23,22 @@ save v(vout) v(xdut.vtap) i(vsup)
 
 * ramps
 * Each ramp runs until VOUT has settled, so that the peak also covers the end of the
-* soft start. At ss_cold VOUT is then within 0.2 mV of its final value.
+* soft start. The fast charge settles VREFF within about 0.4 ms of the bandgap start,
+* and the switch has opened by then at every corner.
 
 * 10 us ramp
-tran 0.1u 3m 0 1u
-meas tran vtap_v find v(xdut.vtap) at=3m
+tran 0.1u 0.8m 0 1u
+meas tran vtap_v find v(xdut.vtap) at=0.8m
 meas tran vout_peak_v max v(vout)
-meas tran vout_settled_10us_v avg v(vout) from=2.9m to=3m
+meas tran vout_settled_10us_v avg v(vout) from=0.7m to=0.8m
 
 * 1 ms ramp
 alterparam tramp=1m
 reset
-tran 0.1u 4m 0 1u
-meas tran vtap_v find v(xdut.vtap) at=4m
+tran 0.1u 1.8m 0 1u
+meas tran vtap_v find v(xdut.vtap) at=1.8m
 meas tran vout_peak_v max v(vout)
-meas tran vout_settled_1ms_v avg v(vout) from=3.9m to=4m
+meas tran vout_settled_1ms_v avg v(vout) from=1.7m to=1.8m
 
 * VDDD absent
 alterparam tramp=10u

@@ -24,10 +24,11 @@ Ren pinen en 1k
 
 .control
 save i(vsup) i(vlogic) v(vout)
-tran 0.1u 2.2m 0 0.25u
-meas tran isup avg i(vsup) from=2.0m to=2.2m
-meas tran ilogic avg i(vlogic) from=2.0m to=2.2m
-meas tran vout_idle avg v(vout) from=2.0m to=2.2m
+* The fast-charge switch has opened and both timer nodes have reached VIN by 0.6 ms.
+tran 0.1u 0.8m 0 0.25u
+meas tran isup avg i(vsup) from=0.7m to=0.8m
+meas tran ilogic avg i(vlogic) from=0.7m to=0.8m
+meas tran vout_idle avg v(vout) from=0.7m to=0.8m
 let iq_ua = -(isup + ilogic) * 1e6
 print iq_ua
 .endc
