@@ -6,7 +6,8 @@ RASLO start-up from enable, after disables, EN glitches, a VDDD drop and a VIN i
 * cases
 * One case a segment, so that each starts from a settled output. A start takes the bandgap
 * start, the 120 us enable wait and the fast charge, and the switch opens about 120 us after
-* ON rises, so a segment of 0.4 ms also covers the release.
+* ON rises, so a segment of 0.4 ms also covers the release. Every case runs at 0.1 mA,
+* where the output rises highest, and the first enable also at 10 mA and with no load.
 .param seg=0.4m t0=10u
 .csparam seg={seg}
 .csparam t0={t0}
@@ -40,45 +41,28 @@ Ren pinen en 1k
 * tolerance
 * The npn13G2 model stalls the timestep at some bandgap restarts and latch edges with
 * reltol=1e-4 or a 0.5 us step (ff_cold). With 1e-3 and a 0.25 us step they pass, and
-* the settled output at code 8 reads the same as at 1e-4.
-.option reltol=1e-3
+* the settled output at code 8 reads the same as at 1e-4. The truncation error is held
+* tight as well: at ss_cold and 0.1 mA the default trtol showed a false overshoot to 1.229 V
+* on the first enable, where trtol=1 and a 0.1 us step both read 1.205 V.
+.option reltol=1e-3 trtol=1
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)
 let cases = 9
 let last = t0 + cases * seg
+let first_end = t0 + seg
 
-* 10 mA, every case
-tran 0.1u $&last 0 0.25u
+* 10 mA, first enable
+tran 0.1u $&first_end 0 0.25u
 let first_end = t0 + seg
 let first_tail = first_end - 20u
 meas tran vout_v avg v(vout) from=$&first_tail to=$&first_end
 let late = (abs(v(vout) - vout_v) gt 0.01 * vout_v) * (time gt t0) * (time lt first_end)
 let t_settle_ms = (vecmax(late * time) - t0) * 1e3
 let vout_peak_heavy_v = vecmax(v(vout))
-
-* highest output in each case
-let index = 0
-let peak = vector(cases)
-while index < cases
-  let pick = (time gt (t0 + index * seg)) * (time lt (t0 + (index + 1) * seg))
-  let peak[index] = vecmax(v(vout) * pick)
-  let index = index + 1
-end
-let peak_enable_v = peak[0]
-let peak_100us_v = peak[1]
-let peak_0p3us_v = peak[2]
-let peak_glitch_v = peak[3]
-let peak_vddd_drop_v = peak[4]
-let peak_1us_v = peak[5]
-let peak_3us_v = peak[6]
-let peak_10us_v = peak[7]
-let peak_vin_dip_v = peak[8]
 print t_settle_ms vout_v vout_peak_heavy_v
-print peak_enable_v peak_100us_v peak_0p3us_v peak_glitch_v peak_vddd_drop_v
-print peak_1us_v peak_3us_v peak_10us_v peak_vin_dip_v
 
-* VREFF at the switch release of the first enable, against the unloaded tap at the end
+* VREFF at the switch release, against the unloaded tap at the end
 let half = vecmax(v(vin)) / 2
 meas tran t_on when v(xdut.on)=$&half rise=1
 meas tran t_release when v(xdut.chargeb)=$&half rise=1 td=$&t_on
@@ -97,11 +81,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup_10ma.txt v(vout)
 
-* 0.1 mA, the first five cases
+* 0.1 mA, every case
 alterparam iload=0.1m
 reset
-let light_end = t0 + 5 * seg
-tran 0.1u $&light_end 0 0.25u
+tran 0.1u $&last 0 0.25u
 let first_end = t0 + seg
 let first_tail = first_end - 20u
 let half = vecmax(v(vin)) / 2
@@ -113,6 +96,32 @@ meas tran t_on_light when v(xdut.on)=$&half rise=1
 let before = (time gt t0) * (time lt t_on_light)
 let vout_before_light_v = vecmax(abs(v(vout)) * before)
 print t_settle_light_ms vout_peak_light_v vout_before_light_v
+
+* highest output in each case
+let index = 0
+let peak = vector(cases)
+while index < cases
+  let pick = (time gt (t0 + index * seg)) * (time lt (t0 + (index + 1) * seg))
+  let peak[index] = vecmax(v(vout) * pick)
+  let index = index + 1
+end
+let peak_enable_v = peak[0]
+let peak_100us_v = peak[1]
+let peak_0p3us_v = peak[2]
+let peak_glitch_v = peak[3]
+let peak_vddd_drop_v = peak[4]
+let peak_1us_v = peak[5]
+let peak_3us_v = peak[6]
+let peak_10us_v = peak[7]
+let peak_vin_dip_v = peak[8]
+print peak_enable_v peak_100us_v peak_0p3us_v peak_glitch_v peak_vddd_drop_v
+print peak_1us_v peak_3us_v peak_10us_v peak_vin_dip_v
+
+* glitches: the switch may close again only if ON has fallen
+let pick = (time gt (t0 + 3 * seg)) * (time lt (t0 + 4 * seg))
+let glitch_on_min_v = vecmin(v(xdut.on) * pick + v(vin) * (1 - pick))
+let glitch_chargeb_min_v = vecmin(v(xdut.chargeb) * pick + v(vin) * (1 - pick))
+print glitch_on_min_v glitch_chargeb_min_v
 wrdata startup_100ua.txt v(vout)
 
 * no load, first enable
