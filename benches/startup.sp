@@ -43,8 +43,10 @@ Ren pinen en 1k
 * reltol=1e-4 or a 0.5 us step (ff_cold). With 1e-3 and a 0.25 us step they pass, and
 * the settled output at code 8 reads the same as at 1e-4. The truncation error is held
 * tight as well: at ss_cold and 0.1 mA the default trtol showed a false overshoot to 1.229 V
-* on the first enable, where trtol=1 and a 0.1 us step both read 1.205 V.
-.option reltol=1e-3 trtol=1
+* on the first enable, where trtol=1 and a 0.1 us step both read 1.205 V. The npn13G2 of
+* the extracted core still stopped the timestep at restarts at ff_hot and ss_cold, and 1 TOhm
+* from every node to VSS (rshunt) lets them pass, at 1 pA a volt.
+.option reltol=1e-3 trtol=1 rshunt=1e12
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)
