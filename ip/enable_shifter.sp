@@ -46,12 +46,8 @@ XMflagn low detect vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u
 * reset = not (en_hv and ready)
 XMrstp1 reset enh vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
 XMrstp2 reset ready vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
-* Reset is released over about 0.1 us, never in one edge. A release within one long
-* simulation step landed the latch in its set state with the delay still empty, and ON rose
-* without the wait (startup testbench at ff_hot and ss_cold). The disable stays fast.
-XMrstn1 reset enh reset_mid vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, slow release
-XMrstn2 reset_mid ready vss vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, slow release
-XCrst reset vss cap_cmim w=10u l=10u $ 0.15 pF, with the weak pair about 0.1 us
+XMrstn1 reset enh reset_mid vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
+XMrstn2 reset_mid ready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
 
 * set delay
 * The latch sets only after VREFF has read low for about 120 us. READY rises while the
