@@ -54,11 +54,16 @@ XMrstn2 reset_mid ready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.
 * bandgap is still starting and the amplifier's filtered bias is still settling, and a
 * release then let VOUT run up to VIN at ss_hot and ss_cold (startup testbench).
 XMdlysrc dly_src ibias_aux vin vin sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.1 uA, one unit
-XMdlysw dly dly_en dly_src vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges only while VREFF reads low
-XMdlyclr dly dly_en vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the delay at once
+XMdlysw dly dly_en dly_src vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges while VREFF reads low or ON is high
+XMdlyclr dly dly_en vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ empties the delay within about 30 ns
 XCdly dly vss cap_cmim w=81.6u l=81.6u $ 10 pF, about 120 us to the inverter threshold at 0.1 uA
-XMdlyenp dly_en low vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
+* dly_en = not (reset_b and (low or q))
+* The delay keeps charging once ON is high, so armed holds the running state and the
+* latch below is never left bistable while the delay is still empty.
+XMdlyenp dly_en_pmid low vin vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
+XMdlyenpq dly_en q dly_en_pmid vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
 XMdlyenn1 dly_en low dly_en_mid vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
+XMdlyennq dly_en q dly_en_mid vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
 XMdlyenn2 dly_en_mid reset_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, double width
 XMdlyenp2 dly_en reset_b vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
 XMrstbp reset_b reset vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic size
@@ -70,10 +75,14 @@ XMarm2p armed armed_b vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68
 XMarm2n armed armed_b vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
 
 * reset-dominant latch, set once VREFF is discharged
-XMqp1 q_mid reset vin vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
+* Held reset while armed is low. A latch left bistable through the wait was set by
+* Newton at a long step during the bandgap start (startup testbench at ss_cold).
+XMqp0 q_top armed_b vin vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, double width
+XMqp1 q_mid reset q_top vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
 XMqp2 q qb q_mid vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
 XMqn1 q reset vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
 XMqn2 q qb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
+XMqn3 q armed_b vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
 XMqbp1 qb_mid armed vin vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
 XMqbp2 qb q qb_mid vin sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, double width
 XMqbn1 qb armed vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic size
