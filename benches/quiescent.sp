@@ -20,14 +20,17 @@ Ren pinen en 1k
 * As in the startup testbench, reltol=1e-4 can stall the npn13G2 model while the bandgap
 * starts (ff, 85 C, 2.75 V with bcs passives), and with 1e-3 and a 1 us step limit one step
 * crossed the READY edge and left the enable latch at its metastable point (ff_cold, 2.25 V).
-.option reltol=1e-3
+* The shunt, the junction gmin and the truncation error are those of the startup testbench,
+* without which the bandgap start stopped the timestep at tt, 2.75 V, in 1.0 V mode.
+.option reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-11
 
 .control
 save i(vsup) i(vlogic) v(vout)
-tran 0.1u 2.2m 0 0.25u
-meas tran isup avg i(vsup) from=2.0m to=2.2m
-meas tran ilogic avg i(vlogic) from=2.0m to=2.2m
-meas tran vout_idle avg v(vout) from=2.0m to=2.2m
+* The fast-charge switch has opened and both timer nodes have reached VIN by 0.6 ms.
+tran 0.1u 0.8m 0 0.25u
+meas tran isup avg i(vsup) from=0.7m to=0.8m
+meas tran ilogic avg i(vlogic) from=0.7m to=0.8m
+meas tran vout_idle avg v(vout) from=0.7m to=0.8m
 let iq_ua = -(isup + ilogic) * 1e6
 print iq_ua
 .endc
