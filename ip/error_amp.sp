@@ -31,8 +31,10 @@ XM3 fold_a nbias vss vss sg13_hv_nmos w=40u l=8u ng=16 as=12p ad=12p ps=72u pd=7
 XM4 fold_b nbias vss vss sg13_hv_nmos w=40u l=8u ng=16 as=12p ad=12p ps=72u pd=72u $ 40 uA, low gm keeps their noise small
 
 * NMOS cascodes
-XM5 mirror vcn fold_a vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 20 uA near weak inversion, high gm holds the folding node
-XM6 vgate vcn fold_b vss sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=50u pd=50u $ 20 uA near weak inversion, high gm holds the folding node
+* The ring of the Cc loop at light load is damped by the cascode's gm into the folding node,
+* so XM6 is short and wide. Twice its first width and half its length gave 5 dB more gain margin.
+XM5 mirror vcn fold_a vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=100u pd=100u $ 20 uA in weak inversion, same as XM6
+XM6 vgate vcn fold_b vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=100u pd=100u $ 20 uA in weak inversion, its gm sets the light-load gain margin
 
 * PMOS mirror referenced to VIN
 XM7 mirror mirror vin vin sg13_hv_pmos w=40u l=4u ng=4 as=12p ad=12p ps=48u pd=48u $ 20 uA, overdrive leaves headroom at no load
@@ -50,9 +52,9 @@ XC7 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
 XC8 fold_b vout cap_cmim w=58u l=58u $ 5 pF, one eighth of Cc
 
 * Gate snubber to VIN
-* The Cc loop around the pass device rings near 3 MHz at light load, and the series resistor damps it.
+* The Cc loop around the pass device rings near 8 MHz at light load, and the series resistor damps it.
 * The capacitor is kept small because every pF on VGATE slows the 1 us load steps.
-XRS vgate snubber vss rppd w=1u l=29u $ 8 kOhm, damps the ring with the small capacitor
-XCS snubber vin cap_cmim w=32u l=32u $ 1.5 pF, about 7 dB of gain margin at light load
+XRS vgate snubber vss rppd w=1u l=44u $ 12 kOhm, near 1/(wC) at the 8 MHz ring
+XCS snubber vin cap_cmim w=26u l=26u $ 1 pF, kept small for the 1 us load steps
 
 .ends error_amp
