@@ -4,8 +4,19 @@
 
 * Bias from the bandgap current
 XMB ibias ibias vin vin sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=24u pd=24u $ 5 uA diode, unit of the PMOS mirrors
-XMT tail ibias vin vin sg13_hv_pmos w=160u l=4u ng=16 as=48p ad=48p ps=176u pd=176u $ 40 uA tail, eight units, doubles the pair's gm for the 1 us load steps
+XMT tail tail_gate vin vin sg13_hv_pmos w=160u l=4u ng=16 as=48p ad=48p ps=176u pd=176u $ 40 uA tail, eight units, doubles the pair's gm for the 1 us load steps
 XMN vcn_raw ibias vin vin sg13_hv_pmos w=5u l=4u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ 1.25 uA for the NMOS bias, quarter unit
+
+* Tail gate filter
+* The tail must turn on after the folding sinks, whose gates are filtered below. Fed straight
+* from ibias, it filled both folding nodes to VIN while the sinks were still off, and fold_b
+* moved the floating VOUT through Cc before every soft start.
+XRT1 ibias tail_mid1 vss rhigh w=1u l=350u $ 500 kOhm
+XRT2 tail_mid1 tail_mid2 vss rhigh w=1u l=350u $ 500 kOhm
+XRT3 tail_mid2 tail_mid3 vss rhigh w=1u l=350u $ 500 kOhm
+XRT4 tail_mid3 tail_gate vss rhigh w=1u l=350u $ 500 kOhm
+XMC5 vin tail_gate vin vin sg13_hv_pmos w=100u l=10u ng=10 as=20p ad=20p ps=220u pd=220u $ about 4.5 pF to VIN, twice the sinks' time constant with 2 MOhm
+XMC6 vin tail_gate vin vin sg13_hv_pmos w=100u l=10u ng=10 as=20p ad=20p ps=220u pd=220u $ about 4.5 pF to VIN, twice the sinks' time constant with 2 MOhm
 
 * NMOS bias, cascode gate above the sink gate
 XRB vcn_raw nbias_raw vss rppd w=0.5u l=300u $ 150 kOhm keeps the sinks about 0.1 V into saturation
