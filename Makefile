@@ -68,13 +68,15 @@ sim: all
 	signoff sim signoff/raslo.toml startup --corner tt
 
 # each block's shortest testbench at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES = bgloop loopgain psrr noise regulation quiescent loadstep
-CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
-JOBS ?= 4
+CROSSING_BENCHES = bgloop loopgain psrr noise regulation quiescent loadstep hold startup bgstart
+CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,sf_wcs_cold,sf_bcs_hot,fs_wcs_hot,fs_bcs_cold
+JOBS ?= 3
+# --schematic while a drawn block lags its schematic's ports
+CROSSING_FLAGS ?=
 
 crossings: all
 	mkdir -p build/crossings
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/runs \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 $(CROSSING_FLAGS) -j $(JOBS) --out build/crossings/runs \
 		> build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 
 # every record for the datasheet, outside CI
