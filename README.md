@@ -42,13 +42,14 @@ a soft start through the filter.
 |---|---|---|---|
 | VIN | supply | 2.25 to 2.75 V | input rail |
 | VSS | ground | 0 V | analog and control ground |
-| VOUT | output | 1.200 V, 0 to 10 mA | regulated supply to the VCO, 200 pF on chip |
+| VOUT | output | 1.200 or 1.000 V, 0 to 10 mA | regulated supply to the VCO, 200 pF on chip |
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim decoder and ladder switches |
 | EN | input | VDDD CMOS | regulator on when high |
 | TRIM[3:0] | input | VDDD CMOS | trim code, 8 is the centre, higher codes give a higher output |
+| MODE | input | VDDD CMOS | output level, low for 1.200 V, high for 1.000 V |
 
 The top cell is `ip/raslo.sp` (`.subckt raslo vin vss vout vddd en trim3 trim2
-trim1 trim0`). Its parameter `loop_break` is for the loop-gain testbench only
+trim1 trim0 mode`). Its parameter `loop_break` is for the loop-gain testbench only
 and must stay 0 in a design.
 
 ## Results
@@ -141,20 +142,28 @@ LVS of the reference filter.
 
 ## Production trim
 
-The tester reads VOUT at code 8 (27 C, 2.5 V, 1 mA) and asks the trim
-procedure for the code. It uses the exact ladder ratio, with R_top of
-12 kOhm, R_fix of 11.328 kOhm, steps of 96 Ohm and a 3 Ohm switch across the
-steps beneath it, and predicts the residual error.
+The tester reads VOUT at code 8 in 1.2 V mode (27 C, 2.5 V, 1 mA) and asks the
+trim procedure for a code for each mode. It uses the exact ladder ratio, with
+R_top of 12 kOhm (8 kOhm and the 12 Ohm R_top short in 1.0 V mode), R_fix of
+11.328 kOhm, steps of 96 Ohm, a 3 Ohm switch across the steps beneath it and
+the open switches' leakage at 27 C, and predicts the residual error of each
+mode. The SoC stores both codes and drives TRIM[3:0] with the code of the mode
+that MODE selects.
 
 ```
 $ python3 -m raslo.trim 1.19
-code = 10
-vout_predicted_v = 1.199671
-residual_pct = -0.0274
+code_1v2 = 10
+vout_predicted_1v2_v = 1.199669
+residual_1v2_pct = -0.0276
+code_1v0 = 10
+vout_predicted_1v0_v = 0.998739
+residual_1v0_pct = -0.1261
 ```
 
-A missing or garbled reading, or one outside 0.6 to 2.4 V, is refused with
-exit code 2.
+A part whose predicted residual is beyond 0.5% in either mode is a miss: the
+procedure prints the codes, names each miss and exits with code 1 (a reading
+of 1.15 V, for example, leaves -1.33% at code 15 in 1.2 V mode). A missing or
+garbled reading, or one outside 0.6 to 2.4 V, is refused with exit code 2.
 
 ## Building and checking
 
