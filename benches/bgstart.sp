@@ -15,10 +15,9 @@ Ren pinen en 1k
 * tolerance
 * As in the startup testbench, the npn13G2 model can stall the timestep at a bandgap edge with
 * reltol=1e-4 (bgstart at ff_cold, and the quiescent testbench at tt with a 5 us VIN ramp).
-* At 1e-3 the readings move by under 0.1 mV. The truncation error is held at trtol=1, as in
-* the startup testbench, where the default let a soft start show a false overshoot, and the
-* shunt and the junction gmin are those of the startup testbench too.
-.option reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-11
+* At 1e-3 the readings move by under 0.1 mV. The truncation error is held at trtol=1 and
+* every node has 1 TOhm to VSS, as in the startup testbench.
+.option reltol=1e-3 trtol=1 rshunt=1e12
 
 .control
 save v(vout) v(xdut.vtap) i(vsup)

@@ -44,11 +44,10 @@ Ren pinen en 1k
 * the settled output at code 8 reads the same as at 1e-4. The truncation error is held
 * tight as well: at ss_cold and 0.1 mA the default trtol showed a false overshoot to 1.229 V
 * on the first enable, where trtol=1 and a 0.1 us step both read 1.205 V. The npn13G2 of
-* the extracted core still stopped the timestep at restarts and disables at every corner.
-* 1 TOhm from every node to VSS (rshunt) and a junction gmin of 10 pS let them pass, at
-* 1 pA a volt and 10 pA a volt. The run starts with no supply, so the operating point that
-* the larger gmin once misplaced is never solved here.
-.option reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-11
+* the extracted core still stopped the timestep at some restarts at ff_hot and ss_cold, and
+* 1 TOhm from every node to VSS (rshunt) let those pass, at 1 pA a volt. A junction gmin of
+* 10 pS only moved the stops to other corners.
+.option reltol=1e-3 trtol=1 rshunt=1e12
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)
