@@ -19,13 +19,13 @@ Timer and release
 -----------------
 
 Timer length over the corners
-  The switch stays closed 101 us at tt, 147 us at ss_cold and 77 us at
+  The switch stays closed 101 us at tt, 137 us at ss_cold and 77 us at
   ff_hot (t_charge_us in ``signoff sim signoff/raslo.toml startup`` at each
-  corner). Through the closed switch VREFF comes within 0.2% of its final
-  value in 41 to 48 us (charge_settle in ``signoff run
-  signoff/ref_filter.toml``), so the shortest timer still leaves a margin of
-  1.6. At the release VREFF reads 0.011% below the unloaded tap at ff_hot and
-  0.0001% at tt and ss_cold.
+  corner, 1.2 V mode). Through the closed switch VREFF comes within 0.2%
+  of its final value in 41 to 48 us (charge_settle in ``signoff run
+  signoff/ref_filter.toml``), so the shortest timer still leaves a margin
+  of 1.6. At the release VREFF reads 0.0067% below the unloaded tap at
+  ff_hot, 0.0006% at tt and 0.0004% at ss_cold.
 
 Release step and leakage
   The channel charge moves VREFF by 0.09 to 0.10 mV as the switch opens,
@@ -70,14 +70,20 @@ False overshoot from the default truncation error
   The startup and VIN ramp testbenches now set trtol=1.
 
 Timestep too small at bandgap restarts
-  The 0.1 mA run stopped 0.15 us after the 100 us disable began at
-  ss_cold, and with trtol=1 it stopped 16 us into the restart after that
-  disable at ff_hot and 11 us into the VDDD drop at ss_cold, each time on
-  an npn13G2 of the extracted core (``signoff sim signoff/raslo.toml
-  startup`` at both corners). Raising itl4 to 50 did not help. A shunt of
-  1 TOhm from every node to VSS (rshunt=1e12) let the ff_hot restart pass
-  (working deck from that run folder), and the startup testbench now sets
-  it. It draws 1 pA a volt, which no reading of the testbench can see.
+  The startup testbench stops now and then with "timestep too small" on an
+  npn13G2 of the extracted core, at a disable, at a bandgap restart or as
+  ON rises, and which case stops moves with every change of tolerance
+  (``signoff sim signoff/raslo.toml startup`` at tt, ss_cold and ff_hot in
+  both modes). Raising itl4 to 50 or vntol to 10 uV did not help, and a
+  slower gate drive of the switch did not either (working decks from the
+  run folders). A shunt of 1 TOhm from every node to VSS (rshunt=1e12)
+  with trtol=1 let ss_cold and ff_hot pass in 1.2 V mode and ff_hot in
+  1.0 V mode, and the startup, quiescent and VIN ramp testbenches set both.
+  The shunt draws 1 pA a volt, which no reading can see. A junction gmin
+  of 10 pS let tt pass in 1.2 V mode but stopped ff_hot, so it is not used.
+  With these options the runs at tt and ss_cold in 1.0 V mode still stop
+  (tt at 0.41 ms, the first disable, and ss_cold at 2.98 ms, as ON rises
+  after the 10 us disable), so the start-up rows cannot be judged there.
 
 Output before the soft start
   Between EN and ON, VOUT rises to 0.16 V at 0.1 mA and 0.26 V at no load
