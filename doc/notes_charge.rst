@@ -81,9 +81,17 @@ Timestep too small at bandgap restarts
   1.0 V mode, and the startup, quiescent and VIN ramp testbenches set both.
   The shunt draws 1 pA a volt, which no reading can see. A junction gmin
   of 10 pS let tt pass in 1.2 V mode but stopped ff_hot, so it is not used.
-  With these options the runs at tt and ss_cold in 1.0 V mode still stop
-  (tt at 0.41 ms, the first disable, and ss_cold at 2.98 ms, as ON rises
-  after the 10 us disable), so the start-up rows cannot be judged there.
+  With these options the startup runs still stop at tt in both modes
+  (1.2 V mode at 1.39 ms, as ON rises after the glitches, 1.0 V mode at
+  0.41 ms, the first disable), at ss_cold in 1.0 V mode (2.98 ms, as ON
+  rises after the 10 us disable) and at ff_cold in 1.2 V mode (0.9 us into
+  the VIN ramp), and the VIN ramp testbench stops at tt (0.13 ms). With the
+  tolerance of the first release alone (reltol=1e-3) ff_cold stopped at
+  1.1 us and the VIN ramp testbench at 9.8 us, both during the 10 us VIN
+  ramp. The extracted core is the same as before, so the stops come with
+  the new enable and fast-charge circuits or with the new case sequence,
+  and which one has not been found. Until it is, the start-up and ramp
+  rows cannot be judged at those corners.
 
 Output before the soft start
   Between EN and ON, VOUT rises to 0.16 V at 0.1 mA and 0.26 V at no load
