@@ -88,10 +88,14 @@ Timestep too small at bandgap restarts
   the VIN ramp), and the VIN ramp testbench stops at tt (0.13 ms). With the
   tolerance of the first release alone (reltol=1e-3) ff_cold stopped at
   1.1 us and the VIN ramp testbench at 9.8 us, both during the 10 us VIN
-  ramp. The extracted core is the same as before, so the stops come with
-  the new enable and fast-charge circuits or with the new case sequence,
-  and which one has not been found. Until it is, the start-up and ramp
-  rows cannot be judged at those corners.
+  ramp. The extracted core is the same as before. In a working deck of
+  the VIN ramp testbench at tt (from its run folder, 60 us), the enable
+  shifter of the first release with chargeb held at VIN ramps through,
+  the enable shifter with the timer alone stops at 1.7 us, and the
+  present one stops at 9.8 us. The stops therefore come with the timer's
+  devices on ibias_aux, onb and chargeb, although none of them carries
+  current during the ramp, and no cure has been found. Until one is, the
+  start-up and ramp rows cannot be judged at those corners.
 
 Output before the soft start
   Between EN and ON, VOUT rises to 0.16 V at 0.1 mA and 0.26 V at no load
