@@ -92,10 +92,12 @@ Timestep too small at bandgap restarts
   the VIN ramp testbench at tt (from its run folder, 60 us), the enable
   shifter of the first release with chargeb held at VIN ramps through,
   the enable shifter with the timer alone stops at 1.7 us, and the
-  present one stops at 9.8 us. The stops therefore come with the timer's
-  devices on ibias_aux, onb and chargeb, although none of them carries
-  current during the ramp, and no cure has been found. Until one is, the
-  start-up and ramp rows cannot be judged at those corners.
+  present one stops at 9.8 us. Without the timer's 10 pF the ramp passes,
+  but with an MOS capacitor in its place it stops at 2.4 us, so the stop
+  follows small changes anywhere in the circuit rather than one device,
+  although none of the new devices carries current during the ramp. No
+  cure has been found, and until one is, the start-up and ramp rows cannot
+  be judged at those corners.
 
 Output before the soft start
   Between EN and ON, VOUT rises to 0.16 V at 0.1 mA and 0.26 V at no load
