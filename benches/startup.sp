@@ -5,7 +5,7 @@ RASLO start-up from enable, after disables, EN glitches, a VDDD drop and a VIN i
 
 * cases
 * One case a segment, so that each starts from a settled output. A start takes the bandgap
-* start, the 120 us enable wait and the fast charge, and the switch opens about 120 us after
+* start, the 120 us enable wait and the fast charge, and the switch opens 77 to 137 us after
 * ON rises, so a segment of 0.4 ms also covers the release. Every case runs at 0.1 mA,
 * where the output rises highest, and the first enable also at 10 mA and with no load.
 .param seg=0.4m t0=10u
@@ -42,8 +42,8 @@ Ren pinen en 1k
 * The npn13G2 model stalls the timestep at some bandgap restarts and latch edges with
 * reltol=1e-4 or a 0.5 us step (ff_cold). With 1e-3 and a 0.25 us step they pass, and
 * the settled output at code 8 reads the same as at 1e-4. The truncation error is held
-* tight as well: at ss_cold and 0.1 mA the default trtol showed a false overshoot to 1.229 V
-* on the first enable, where trtol=1 and a 0.1 us step both read 1.205 V. The npn13G2 of
+* tight as well: at ss_cold and 0.1 mA the first enable read a false 1.211 V with the default
+* trtol and 1.229 V with trtol=3, where trtol=1 and a 0.1 us step both read 1.205 V. The npn13G2 of
 * the extracted core still stopped the timestep at some restarts at ff_hot and ss_cold, and
 * 1 TOhm from every node to VSS (rshunt) let those pass, at 1 pA a volt. A junction gmin of
 * 10 pS only moved the stops to other corners.
