@@ -70,3 +70,38 @@ The enable latch flipped in the scratch start-up
   high for about 0.1 us at EN (tt), while the bandgap's start-up current
   surges through the mirror. The excursion figures above take the last rise
   of ON as the start of the soft start and a 50 ns step limit.
+
+Start-up stalled in an npn13G2 unit at the 1 us disable
+  A scratch copy of the startup testbench on the extracted core (the
+  reference filter from its schematic, the first error amplifier) stopped
+  at 4.21021 ms at ff_hot_low with "Timestep too small", trouble with
+  xdut.xbgc.x85, a unit of the large side. That is 0.21 us after EN falls
+  for the 1 us disable at 10 mA. With the first amplifier it ran to its
+  end at ss_bcs_hot. At that instant ON falls, the
+  pass device is held off, and VOUT falls with the 120 Ohm of the VCO load
+  across 210 pF, a time constant of 25 ns. VFB and the amplifier's tail
+  follow it. The tail PMOS had its gate on ibias, so its gate-drain
+  capacitance kicked the ibias line, which is the drain of the bandgap
+  amplifier's output mirror, by 1.5 mV within 50 ns, while the off clamps
+  took the bandgap's mirror gate to VIN and VBG fell from 1.04 to 0.56 V in
+  about 12 ns (scratch deck that settles at 10 mA and disables for 1 us,
+  ff_hot_low). With the tail gate filter the ibias line stays still until
+  the bandgap turns off, and the same copy with the new amplifier ran to
+  its end at ff_hot_low, ss_cold_high and ss_bcs_cold. The stall depends on the step
+  sequence, because the first amplifier also ran through when the copy
+  stopped at 4.2103 ms instead of 5.43 ms. The run of ``make crossings
+  CROSSING_FLAGS=--schematic JOBS=3`` with the new amplifier then stopped
+  the same way at fs_bcs_cold, at 3.51009 ms in unit xqa1 of the schematic
+  core, 0.09 us after EN falls for the 100 us disable at 10 mA. So the
+  kick on the bias line was not the cause. What both stalls share is the
+  bandgap's off clamps collapsing the core within about 12 ns while VOUT
+  falls through the resistive load. That is not mended.
+
+The regulator never turned on at sf_bcs_hot
+  In every transient at sf (2.75 V, 85 C, bcs) ON stayed low (``make
+  crossings``). A scratch copy of the first enable at that corner shows
+  VREFF at 15 mV, below the 30 mV trip, with EN_HV, READY and ibias_aux
+  up, but the VREFF comparator's output in enable_shifter stays at 0.48 V,
+  too low for its NMOS gain stage against the 0.1 uA PMOS load, so the
+  discharged flag and the set delay never move. It lies outside the loop
+  and is not mended.
