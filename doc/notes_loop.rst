@@ -45,7 +45,9 @@ VOUT moved by +0.11 and -0.08 V before the soft start
   PMOS gate to VIN, twice the time constant of the sinks, so the sinks
   conduct first and fold_b rises with the cascode gate to its working point.
   The largest excursion from EN until ON rises is now 15.5 mV (ff_hot, no
-  load) over the five corners at 0 and 0.1 mA. The filter draws no current,
+  load) over the five corners at 0 and 0.1 mA, and 14.6 mV in 1.0 V mode
+  (the new hold testbench, ``signoff sim signoff/raslo.toml hold --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1``). The filter draws no current,
   and its capacitor to VIN keeps the tail's gate-source voltage steady
   against VIN ripple.
 
