@@ -4,5 +4,5 @@
 .subckt vco_model vout vss params: iload=10m mode=0
 Cvco vout vss 10p
 Gvco vout vss vout vss {(1-mode)*iload/1.2}
-Bvco vout vss I={mode*iload}*tanh(max(v(vout,vss),0)/0.05)
+Bvco vout vss I={mode*iload}*tanh(v(vout,vss)/0.05)
 .ends vco_model

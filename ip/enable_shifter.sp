@@ -36,7 +36,7 @@ XMground vss vss common common sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=
 XMsinkd sink sink vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
 XMsink out sink vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the tail current
 XMoutclr out enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reads "above" while disabled
-XMgain detect out vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sinks several times the 0.1 uA load
+XMgain detect out vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ sinks the 0.1 uA load from 0.48 V at sf, 2.75 V, 85 C
 XMdetset detect enh vin vin sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reads "above" while disabled
 
 * discharged flag (high when VREFF is below the trip)
