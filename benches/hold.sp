@@ -15,7 +15,7 @@ Ren pinen en 1k
 * tolerance
 * The startup testbench's reltol. Its 0.25 us step limit let the enable latch jump to
 * its set state within one step, so the step limit here is 50 ns.
-.option reltol=1e-3
+.option reltol=1e-3 abstol=1e-12 maxord=1
 
 .control
 save v(vout) v(xdut.on)

@@ -22,7 +22,7 @@ Ren pinen en 1k
 * crossed the READY edge and left the enable latch at its metastable point (ff_cold, 2.25 V).
 * The shunt and the truncation error are those of the startup testbench, without which the
 * bandgap start stopped the timestep at tt, 2.75 V, in 1.0 V mode.
-.option reltol=1e-3 trtol=1 rshunt=1e12 method=trap
+.option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
 
 .control
 save i(vsup) i(vlogic) v(vout)

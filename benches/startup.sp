@@ -47,7 +47,7 @@ Ren pinen en 1k
 * the extracted core still stopped the timestep at some restarts at ff_hot and ss_cold, and
 * 1 TOhm from every node to VSS (rshunt) let those pass, at 1 pA a volt. A junction gmin of
 * 10 pS only moved the stops to other corners.
-.option reltol=1e-3 trtol=1 rshunt=1e12 method=trap
+.option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)

@@ -431,3 +431,405 @@ A start-up excursion at 0.1 mA, not analysed
   about 5 us after EN rises and at -0.083 V about 40 us after it, before the
   soft start (``signoff sim signoff/raslo.toml startup --corner tt``). No row
   measures it and its cause has not been looked for. The datasheet states it.
+
+Output mode
+-----------
+
+These entries cover the 1.0 V output mode from the MODE pin to the ladder.
+Each gives what was seen, its cause and the fix, with the run that showed it.
+Block figures come from working decks of one block, with an ideal amplifier
+holding VFB at 0.6 V for the ladder and the decoder's output inverter driving
+the level shifter. Those decks are not kept in the project.
+
+R_top short
+~~~~~~~~~~~
+
+The short is an sg13_hv_nmos of 200 um by 0.45 um across the 4 kOhm segment
+next to VFB, with its gate at VIN. Its Ron adds to the 8 kOhm of the 1.0 V
+ratio, so the trim formula takes R_top = 8000 Ohm + Ron in 1.0 V mode. The
+three segments read 4000.01 Ohm each at tt. In the working deck of the
+ladder, the 1.0 V output at code 8 and R_top read back from both modes agree
+with that formula to 0.1 Ohm at tt and ss_hot.
+
+========  =====  =====  ==========  ================  ================
+Corner    VIN    Ron    Open leak   VOUT, code 8      VOUT, code 8
+                                    1.0 V mode        1.2 V mode
+========  =====  =====  ==========  ================  ================
+tt        2.5    12.0   1.4 fA      1.000504 V        1.199857 V
+ss_cold   2.25   12.9   below 1 fA  1.000458 V        1.199802 V
+ss_hot    2.25   20.7   0.44 pA     1.000612 V        1.199529 V
+ff_cold   2.75   7.3    below 1 fA  1.000571 V        1.200247 V
+ff_hot    2.75   11.7   9.9 pA      1.000726 V        1.200127 V
+========  =====  =====  ==========  ================  ================
+
+The 12 Ohm at tt puts the 1.0 V output 0.6 mV above the zero-Ron ratio,
+about a fifth of a trim step, and the spread over the corners (7.3 to
+20.7 Ohm) is 0.7 mV of output. We kept 200 um. Twice the width would halve
+both, but it would double the 0.4 pF of gate that couples the VIN-level
+gate drive onto VFB. With 200 um the psrr testbench reads 63.1 dB at
+100 kHz and 48.7 dB at 1 MHz in 1.0 V mode at tt, against 50.4 and 34.8 dB
+in 1.2 V mode (``signoff sim signoff/raslo.toml psrr --corner tt --at
+mode=0,1 --schematic``).
+
+Open ladder switches leak at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot on code 0 the 15 open lv switches carry 1.63 uA in all, with up to
+67 mV across them (working deck of the ladder, against a copy with the open
+switches removed). That moves the output by +1.30 mV in 1.2 V mode and
++0.87 mV in 1.0 V mode. At code 8 the shift is +0.22 and +0.15 mV, at code 15
+nothing, and at tt on code 0 it is 25 uV.
+
+We did not remove it in the circuit. A longer channel leaks more on this kit
+(see "Longer ladder switches leaked more" in the design notes). Two switches
+of twice the width in series keep Ron at 4.10 Ohm at ss_hot and 1.08 V but
+leak the same, 161.5 nA against 163.4 nA at 66.7 mV and ff_hot, because at
+these drain voltages the open channel acts as a conductance and the stack
+gives no gain. An hv switch would need a level shifter each and several
+hundred um more width for the same Ron. The leakage instead follows one law
+closely, so the trim procedure and the model can carry it. An open 200 um
+switch with V across it draws
+
+    I = I0 (1 - exp(-V / VT)) exp(V / Vd)
+
+with VT = kT/q and, fitted to the 15 open switches on code 0 at each corner:
+
+========  ==========  =======  ==========  ===========
+Corner    I0          Vd       G0 = I0/VT  Fit error
+========  ==========  =======  ==========  ===========
+tt        2.571 nA    0.416 V  99.4 nS     0.42%
+ss_cold   1.03 pA     0.518 V  0.051 nS    0.26%
+ss_hot    4.058 nA    0.870 V  131.5 nS    0.19%
+ff_cold   0.415 nA    0.280 V  20.7 nS     1.29%
+ff_hot    160.7 nA    0.471 V  5208 nS     0.29%
+========  ==========  =======  ==========  ===========
+
+A single conductance per switch is not enough, because the switches near
+the closed one sit at a few mV and the far ones at several VT. The
+conductance at ff_hot falls from 4.9 uS at 4.5 mV to 2.45 uS at 67 mV, so
+one value taken at mid-ladder misses single switches by up to 37%.
+
+Mode level shifter
+~~~~~~~~~~~~~~~~~~
+
+The shifter was run alone, driven by a kit inverter from VDDD with MODE
+through 1 kOhm and loaded by the ladder's short, with a 10 us VIN ramp from
+1 us and MODE toggled at 20 and 35 us, then VDDD removed at 45 us (working
+deck, every corner).
+
+========  ==============================  =======================  ============
+Corner    Short during the ramp           Short, steady            VIN current
+          (VIN minus short, worst)
+========  ==============================  =======================  ============
+tt        0.29 V below VIN 1 V, 0 above   closed except with VDDD  78 nA open,
+                                          and MODE low             under 1 nA closed
+ss_cold   0.40 V below VIN 1 V, 0 above   same                     39 nA open
+ss_hot    0.31 V below VIN 1 V, 0 above   same                     41 nA open
+ff_cold   0.26 V below VIN 1 V, 0 above   same                     151 nA open
+ff_hot    0.23 V below VIN 1 V, 0 above   same                     121 nA open
+========  ==============================  =======================  ============
+
+With VDDD absent, with MODE high, and during the ramp with VDDD absent or
+with MODE high, the short sits at VIN. It opens only with VDDD present and
+MODE low, and closes again when VDDD is lost. The output moves about 0.2 us
+after the MODE edge, the time the weak pull-up takes to lift its node.
+
+Mode change with EN high
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+No discharge path for the change from 1.2 to 1.0 V
+  The plan gave the divider and bleed (about 85 uA) 0.5 ms to discharge
+  210 pF by 0.2 V and called for a one-shot discharge in the shifter. That
+  estimate is off by a factor of 1000. The charge is 42 pC, and 85 uA removes
+  it in 0.5 us. The modechange testbench toggles MODE at 20 and 220 us with
+  1 ns edges through 1 kOhm and finds every change settled within 1% in
+  1.3 us at most, with no discharge path
+  (``signoff sim signoff/raslo.toml modechange --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``).
+
+  ========  ======  ==========  ==========  ===========  ===========
+  Corner    Load    Lowest      Highest     Settled,     Settled,
+                                            to 1.0 V     to 1.2 V
+  ========  ======  ==========  ==========  ===========  ===========
+  tt        0       0.9935 V    1.2035 V    1.03 us      0.77 us
+  tt        10 mA   0.9980 V    1.2033 V    0.85 us      0.72 us
+  ss_cold   0       0.9828 V    1.2058 V    1.20 us      1.00 us
+  ss_cold   10 mA   1.0015 V    1.2058 V    0.97 us      0.88 us
+  ss_hot    0       1.0076 V    1.2100 V    1.29 us      0.89 us
+  ss_hot    10 mA   1.0059 V    1.2095 V    1.10 us      0.94 us
+  ff_cold   0       0.9803 V    1.1997 V    0.82 us      0.70 us
+  ff_cold   10 mA   0.9907 V    1.1996 V    0.64 us      0.59 us
+  ff_hot    0       0.9968 V    1.2000 V    0.88 us      0.69 us
+  ff_hot    10 mA   0.9932 V    1.1990 V    0.75 us      0.61 us
+  ========  ======  ==========  ==========  ===========  ===========
+
+  A one-shot of a few hundred Ohm would also have been harmful. It would
+  pull a few mA from VOUT for tens of us, which the regulator then supplies,
+  and its end would be a load release with a fast edge, the case whose
+  1 ns peak is already over 2 V. With no pulse there is nothing to fire on a
+  VIN ramp, a VDDD loss or a first enable.
+
+A copy of the tt deck at 0 mA with a 5 ns step limit and trtol=1 read the
+same to 1 ns and 0.1 mV (1.028 and 0.776 us, 0.99346 and 1.20349 V).
+
+At the six crossings of benches/crossings.toml the lowest output is
+0.9731 V (ss_bcs_cold, 0 mA), the highest 1.2114 V and the longest settling
+1.16 us (ff_wcs_hot, 0 mA) (``signoff sim benches/crossings.toml modechange
+--corner ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+--samples 0 --schematic``). The level shifter's working deck behaves at
+those crossings as at the corners, with 39 to 151 nA from VIN while 1.2 V is
+requested.
+
+Starting in 1.0 V mode, the same testbench reads 0.9935 to 1.2035 V and
+settles within 1.03 us at tt at both loads (``signoff sim
+signoff/raslo.toml modechange --corner tt --at mode=1 --schematic``).
+
+First enable in 1.0 V mode
+  The startup testbench in 1.0 V mode settles at 1.0019 V under 10 mA and
+  1.0022 V under 0.1 mA, in 1.284 ms, with a highest output of 1.0022 V
+  (``signoff sim signoff/raslo.toml startup --corner tt --at mode=1
+  --schematic``). The 0.19% above the ladder's ratio is the same as in
+  1.2 V mode, where this testbench reads 1.2015 V, so it comes from the
+  reference and the amplifier and is trimmed out with it. The rows
+  function_typical and function_corners print this run as missed, because
+  their limits are the 1.2 V mode's.
+
+The MODE pin of frame.sp is a DC source
+  The testbench includes frame.sp, whose MODE source is DC. The control
+  section gives it a PWL with ``alter @vmode[pwl]``, which takes numbers
+  only, and ``$&vddd`` does not reach a deck parameter there. The two levels
+  therefore come from two 0 V-load sources in the deck, read after an
+  operating point.
+
+Logic
+~~~~~
+
+The enable fault no longer applied
+  ``git apply --check tests/faults/trim_enable_dropped.patch`` failed after
+  the decoder gained its high output, because the patch's context ended at
+  ``endmodule``. The patch now carries the new context. On a copy with the
+  patch applied, the testbench finds 4096 failures on the RTL and 4096 on
+  the netlist, and the reset test 3 failures on each and 46 unknown outputs
+  on the netlist (``python3 benches/logic.py`` after ``make logic`` in the copy).
+
+
+Fast charge of the reference filter
+-----------------------------------
+
+The fast-charge switch is an sg13_hv_nmos of 4 um by 0.5 um across the rhigh
+chain, from VTAP to VREFF, with VREFF on its shared middle drain. A CMOS
+inverter on VIN at the tap end of ref_filter drives its gate from chargeb, so
+the gate sits at VSS whenever the switch is open and no VIN wiring comes near
+the plates. In enable_shifter a 0.1 uA unit of the ibias_aux mirror charges
+10 pF while ON is high, and an NMOS empties it at once while ON is low. A
+long-channel inverter reads the node, and chargeb is the NAND of ON and that
+inverter's output. The switch therefore closes as ON rises, opens once the
+node crosses the threshold, is open whenever ON is low, and closes again only
+after ON has fallen and risen.
+
+The entries below are failures and findings met while the path was built,
+with the run that showed each.
+
+Timer and release
+~~~~~~~~~~~~~~~~~
+
+Timer length over the corners
+  The switch stays closed 101 us at tt, 137 us at ss_cold and 77 us at
+  ff_hot (t_charge_us in ``signoff sim signoff/raslo.toml startup`` at each
+  corner, 1.2 V mode). Through the closed switch VREFF comes within 0.2%
+  of its final value in 41 to 48 us (charge_settle in ``signoff run
+  signoff/ref_filter.toml``), so the shortest timer still leaves a margin
+  of 1.6. At the release VREFF reads 0.0067% below the unloaded tap at
+  ff_hot, 0.0006% at tt and 0.0004% at ss_cold.
+
+Release step and leakage
+  The channel charge moves VREFF by 0.09 to 0.10 mV as the switch opens,
+  against 0.5 mV allowed, and the open switch and the hold-down leak
+  0.0002% of VREFF through the 3 MOhm at ff_hot, against 0.05%
+  (ref_filter_pole in ``signoff run signoff/ref_filter.toml``).
+
+Drawing
+~~~~~~~
+
+VREFF spine left 20 nm short of the chain
+  The Metal2 run down to the switch's drain stopped at the segment's edge
+  while the spine began 20 nm above it, so LVS found the drain on a net of
+  its own (``signoff extract signoff/ref_filter.toml ref_filter``). The run
+  now overlaps the spine by 0.5 um.
+
+Testbenches
+~~~~~~~~~~~
+
+Enable latch set early by a long timestep
+  At ss_cold and ff_hot, 10 mA, ON rose 15 us after EN instead of about
+  120 us later, with the delay node still at 0 V (``signoff sim
+  signoff/raslo.toml startup`` at both corners). The set-reset latch is
+  bistable from the release of reset until the delay fills, and a 0.25 us
+  step let Newton land on the set state, once on the READY edge at ff_hot
+  and once 3.5 us after it, during the bandgap start, at ss_cold. With a
+  5 ns step the latch held (working deck from the run folder at ff_hot).
+  After a VDDD drop at ss_cold and 0.1 mA the same slip skipped the wait,
+  the switch charged VREFF while the bias was still settling, and VOUT rose
+  to 1.333 V. A slower release of reset (0.1 us) cured the READY edge but
+  not the later slip. The latch is now held reset while armed is low, and
+  the delay keeps charging while ON is high, so the running state is held
+  by the 10 pF of the delay rather than by a bistable pair. The delay's
+  clear is 4 um wide, so that a reset of 30 ns or more empties it and the
+  next start waits in full.
+
+False overshoot from the default truncation error
+  At ss_cold and 0.1 mA the first enable read 1.229 V with reltol=1e-3, a
+  0.25 us step and trtol=3, and 1.211 V with the default trtol of 7, where
+  trtol=1 and a 0.1 us step both read 1.205 V (working decks from the run
+  folder of ``signoff sim signoff/raslo.toml startup --corner ss_cold``).
+  The startup and VIN ramp testbenches now set trtol=1.
+
+Timestep too small at bandgap restarts
+  The startup testbench stops now and then with "timestep too small" on an
+  npn13G2 of the extracted core, at a disable, at a bandgap restart or as
+  ON rises, and which case stops moves with every change of tolerance
+  (``signoff sim signoff/raslo.toml startup`` at tt, ss_cold and ff_hot in
+  both modes). Raising itl4 to 50 or vntol to 10 uV did not help, and a
+  slower gate drive of the switch did not either (working decks from the
+  run folders). A shunt of 1 TOhm from every node to VSS (rshunt=1e12)
+  with trtol=1 let ss_cold and ff_hot pass in 1.2 V mode and ff_hot in
+  1.0 V mode, and the startup, quiescent and VIN ramp testbenches set both.
+  The shunt draws 1 pA a volt, which no reading can see. A junction gmin
+  of 10 pS let tt pass in 1.2 V mode but stopped ff_hot, so it is not used.
+  With these options the startup runs still stop at tt in both modes
+  (1.2 V mode at 1.39 ms, as ON rises after the glitches, 1.0 V mode at
+  0.41 ms, the first disable), at ss_cold in 1.0 V mode (2.98 ms, as ON
+  rises after the 10 us disable) and at ff_cold in 1.2 V mode (0.9 us into
+  the VIN ramp), and the VIN ramp testbench stops at tt (0.13 ms). With the
+  tolerance of the first release alone (reltol=1e-3) ff_cold stopped at
+  1.1 us and the VIN ramp testbench at 9.8 us, both during the 10 us VIN
+  ramp. The extracted core is the same as before. In a working deck of
+  the VIN ramp testbench at tt (from its run folder, 60 us), the enable
+  shifter of the first release with chargeb held at VIN ramps through,
+  the enable shifter with the timer alone stops at 1.7 us, and the
+  present one stops at 9.8 us. Without the timer's 10 pF the ramp passes,
+  but with an MOS capacitor in its place it stops at 2.4 us, so the stop
+  follows small changes anywhere in the circuit rather than one device,
+  although none of the new devices carries current during the ramp. No
+  cure has been found, and until one is, the start-up and ramp rows cannot
+  be judged at those corners.
+
+Output before the soft start
+  Between EN and ON, VOUT rises to 0.16 V at 0.1 mA and 0.26 V at no load
+  at ff_hot (vout_before_start_v, startup at ff_hot), against the 0.05 V of
+  the own row output_before_start. The switch is open while ON is low, so
+  the fast-charge path plays no part in it. VREFF itself read 0.09 V 5 us
+  after EN with the hold-down on (working deck from the run folder at
+  ff_hot, 10 mA), so the error amplifier's input side is where to look.
+  The row stands unmet until that is mended.
+
+
+Regulation loop in both modes
+-----------------------------
+
+Each entry is a failure met while reworking the regulation loop for the 1.0 V
+mode, with its cause and the fix. Figures name the run and corner that showed
+them. Scratch decks are copies of the sign-off's own run folders with one
+subcircuit swapped, and are not kept in the project.
+
+Error amplifier
+~~~~~~~~~~~~~~~
+
+Gain margin of 5.0 dB in 1.0 V mode
+  The feedback factor rises from 0.5 to 0.6 in 1.0 V mode and lifts the loop
+  gain by 1.6 dB. The light-load ring of the Cc loop (a complex pole pair near
+  8 MHz) then left 5.05 dB of gain margin at ff_cold and 0.1 mA, 5.91 dB at no
+  load, and 6.46 dB at tt and 0.1 mA (``signoff sim signoff/raslo.toml
+  loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at
+  iload=0,1e-4,1e-2 --at mode=0,1``). In scratch copies at ff_cold, 0.1 mA
+  and 1.0 V mode, a snubber of 16 kOhm with 1.5 pF gave 6.35 dB, 2 pF gave
+  7.49 dB and 2.5 pF gave 8.43 dB, but every pF on VGATE raised the 1 us
+  release peak at ss_hot (1.2575 V with 2.5 pF against the row's 1.26 V).
+  Cc of 32 or 48 pF moved the margin by under 0.3 dB. The lever is the
+  cascode XM6, whose gm damps the ring through the folding node: at 40u/1u
+  it runs 20 uA in moderate inversion. At 80u/0.5u the margin came to
+  10.06 dB with the old snubber, and a smaller snubber of 12 kOhm and 1 pF
+  keeps 9.31 dB while it lowers the capacitance on VGATE. XM5 is sized like
+  XM6. The worst 1 us release peak fell from 1.2512 to 1.2452 V (ss_hot) and
+  the worst dip rose from 1.1573 to 1.1699 V (ff_hot), with the currents
+  unchanged.
+
+VOUT moved by +0.11 and -0.08 V before the soft start
+  At the first enable, with the pass device still held off, VOUT rose to
+  +0.106 V about 6 us after EN and fell to -0.083 V about 40 us after it at
+  tt and 0.1 mA, and at no load it reached +0.263 and -0.174 V at ff_hot
+  (scratch copy of the startup testbench, first enable only, 300 us). The
+  tail of the error amplifier took its gate straight from ibias and turned
+  on within a microsecond of EN, while the folding sinks and cascodes wait
+  for their gate lines, filtered by 1 MOhm into 9 pF, and conduct only when
+  those lines come within about 0.1 V of their final value, some 35 us after
+  EN. In between, the 40 uA of the tail filled fold_a, fold_b and the tail
+  up to VIN, and fold_b drove the floating VOUT (divider, bleed and load
+  against 210 pF) through Cc. When the sinks came on they pulled fold_b down
+  from 2.4 V to 0.46 V in about 6 us, which gave the negative swing. The
+  tail gate now has its own filter of 2 MOhm of rhigh into about 9 pF of
+  PMOS gate to VIN, twice the time constant of the sinks, so the sinks
+  conduct first and fold_b rises with the cascode gate to its working point.
+  The largest excursion from EN until ON rises is now 15.5 mV (ff_hot, no
+  load) over the five corners at 0 and 0.1 mA, and 14.6 mV in 1.0 V mode
+  (the new hold testbench, ``signoff sim signoff/raslo.toml hold --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1``). The filter draws no current,
+  and its capacitor to VIN keeps the tail's gate-source voltage steady
+  against VIN ripple.
+
+Testbenches
+~~~~~~~~~~~
+
+The enable latch flipped in the scratch start-up
+  In the scratch copy of the first enable (the startup testbench's reltol of
+  1e-3 and 0.25 us step limit, the first amplifier), ON rose 8 us after EN
+  at ss_cold with no load, 16 us after it at ss_cold and 21 us after it at
+  ff_cold at 0.1 mA, far short of the 120 us set delay. At ff_cold with no
+  load it rose at 130 us, fell 6 us later and rose again at 245 us. With
+  a 50 ns step limit and the new amplifier it still rose 16 us after EN at
+  tt with no load. In the two cases traced (ss_cold with no load, and a
+  23 ns pulse of ON at EN at tt and 0.1 mA) ARMED was low, RESET was low,
+  and Q went from 0 to VIN within a single step of 40 to 110 ns. With ARMED
+  low the latch holds Q low by itself, and the ss_cold copy with a 10 ns
+  step limit kept ON low for its whole 40 us. We read this as the
+  integration stepping far past the latch's regeneration time, as met
+  before in the quiescent testbench, but it was not proven, and the enable
+  latch and the startup testbench are outside this work. READY also pulses
+  high for about 0.1 us at EN (tt), while the bandgap's start-up current
+  surges through the mirror. The excursion figures above take the last rise
+  of ON as the start of the soft start and a 50 ns step limit.
+
+Start-up stalled in an npn13G2 unit at the 1 us disable
+  A scratch copy of the startup testbench on the extracted core (the
+  reference filter from its schematic, the first error amplifier) stopped
+  at 4.21021 ms at ff_hot_low with "Timestep too small", trouble with
+  xdut.xbgc.x85, a unit of the large side. That is 0.21 us after EN falls
+  for the 1 us disable at 10 mA. With the first amplifier it ran to its
+  end at ss_bcs_hot. At that instant ON falls, the
+  pass device is held off, and VOUT falls with the 120 Ohm of the VCO load
+  across 210 pF, a time constant of 25 ns. VFB and the amplifier's tail
+  follow it. The tail PMOS had its gate on ibias, so its gate-drain
+  capacitance kicked the ibias line, which is the drain of the bandgap
+  amplifier's output mirror, by 1.5 mV within 50 ns, while the off clamps
+  took the bandgap's mirror gate to VIN and VBG fell from 1.04 to 0.56 V in
+  about 12 ns (scratch deck that settles at 10 mA and disables for 1 us,
+  ff_hot_low). With the tail gate filter the ibias line stays still until
+  the bandgap turns off, and the same copy with the new amplifier ran to
+  its end at ff_hot_low, ss_cold_high and ss_bcs_cold. The stall depends on the step
+  sequence, because the first amplifier also ran through when the copy
+  stopped at 4.2103 ms instead of 5.43 ms. The run of ``make crossings
+  CROSSING_FLAGS=--schematic JOBS=3`` with the new amplifier then stopped
+  the same way at fs_bcs_cold, at 3.51009 ms in unit xqa1 of the schematic
+  core, 0.09 us after EN falls for the 100 us disable at 10 mA. So the
+  kick on the bias line was not the cause. What both stalls share is the
+  bandgap's off clamps collapsing the core within about 12 ns while VOUT
+  falls through the resistive load. That is not mended.
+
+The regulator never turned on at sf_bcs_hot
+  In every transient at sf (2.75 V, 85 C, bcs) ON stayed low (``make
+  crossings``). A scratch copy of the first enable at that corner shows
+  VREFF at 15 mV, below the 30 mV trip, with EN_HV, READY and ibias_aux
+  up, but the VREFF comparator's output in enable_shifter stays at 0.48 V,
+  too low for its NMOS gain stage against the 0.1 uA PMOS load, so the
+  discharged flag and the set delay never move. It lies outside the loop
+  and is not mended.
