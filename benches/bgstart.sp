@@ -16,7 +16,7 @@ Ren pinen en 1k
 * As in the startup testbench, the npn13G2 model can stall the timestep at a bandgap edge with
 * reltol=1e-4 (bgstart at ff_cold, and the quiescent testbench at tt with a 5 us VIN ramp).
 * At 1e-3 the readings move by under 0.1 mV. The truncation error is held at trtol=1 and
-* every node has 1 TOhm to VSS, as in the startup testbench.
+* every node has 1 TOhm to VSS, with the startup testbench's first-order integration and 1 pA.
 .option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
 
 .control

@@ -14,7 +14,8 @@ Ren pinen en 1k
 
 * tolerance
 * The startup testbench's reltol. Its 0.25 us step limit let the enable latch jump to
-* its set state within one step, so the step limit here is 50 ns.
+* its set state within one step, so the step limit here is 50 ns. First order and 1 pA as
+* in the startup testbench.
 .option reltol=1e-3 abstol=1e-12 maxord=1
 
 .control

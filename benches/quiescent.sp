@@ -20,8 +20,9 @@ Ren pinen en 1k
 * As in the startup testbench, reltol=1e-4 can stall the npn13G2 model while the bandgap
 * starts (ff, 85 C, 2.75 V with bcs passives), and with 1e-3 and a 1 us step limit one step
 * crossed the READY edge and left the enable latch at its metastable point (ff_cold, 2.25 V).
-* The shunt and the truncation error are those of the startup testbench, without which the
-* bandgap start stopped the timestep at tt, 2.75 V, in 1.0 V mode.
+* The shunt, the truncation error, the first order and the 1 pA current tolerance are those
+* of the startup testbench, without which the bandgap start stopped the timestep at tt,
+* 2.75 V, in 1.0 V mode.
 .option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
 
 .control

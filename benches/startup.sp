@@ -44,9 +44,11 @@ Ren pinen en 1k
 * the settled output at code 8 reads the same as at 1e-4. The truncation error is held
 * tight as well: at ss_cold and 0.1 mA the first enable read a false 1.211 V with the default
 * trtol and 1.229 V with trtol=3, where trtol=1 and a 0.1 us step both read 1.205 V. The npn13G2 of
-* the extracted core still stopped the timestep at some restarts at ff_hot and ss_cold, and
-* 1 TOhm from every node to VSS (rshunt) let those pass, at 1 pA a volt. A junction gmin of
-* 10 pS only moved the stops to other corners.
+* the extracted core still stopped the timestep at restarts, disables or the VIN ramp at
+* some corners, and every other tolerance only moved the stop. First-order integration with
+* the kit's default current tolerance of 1 pA (the core's units fall from 70 nA to pA within
+* some 10 ns at each edge) runs every case through, and 1 TOhm from every node to VSS (rshunt,
+* 1 pA a volt) is kept from the first tries.
 .option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
 
 .control

@@ -685,43 +685,44 @@ False overshoot from the default truncation error
   The startup and VIN ramp testbenches now set trtol=1.
 
 Timestep too small at bandgap restarts
-  The startup testbench stops now and then with "timestep too small" on an
-  npn13G2 of the extracted core, at a disable, at a bandgap restart or as
-  ON rises, and which case stops moves with every change of tolerance
-  (``signoff sim signoff/raslo.toml startup`` at tt, ss_cold and ff_hot in
-  both modes). Raising itl4 to 50 or vntol to 10 uV did not help, and a
-  slower gate drive of the switch did not either (working decks from the
-  run folders). A shunt of 1 TOhm from every node to VSS (rshunt=1e12)
-  with trtol=1 let ss_cold and ff_hot pass in 1.2 V mode and ff_hot in
-  1.0 V mode, and the startup, quiescent and VIN ramp testbenches set both.
-  The shunt draws 1 pA a volt, which no reading can see. A junction gmin
-  of 10 pS let tt pass in 1.2 V mode but stopped ff_hot, so it is not used.
-  With these options the startup runs still stop at tt in both modes
-  (1.2 V mode at 1.39 ms, as ON rises after the glitches, 1.0 V mode at
-  0.41 ms, the first disable), at ss_cold in 1.0 V mode (2.98 ms, as ON
-  rises after the 10 us disable) and at ff_cold in 1.2 V mode (0.9 us into
-  the VIN ramp), and the VIN ramp testbench stops at tt (0.13 ms). With the
-  tolerance of the first release alone (reltol=1e-3) ff_cold stopped at
-  1.1 us and the VIN ramp testbench at 9.8 us, both during the 10 us VIN
-  ramp. The extracted core is the same as before. In a working deck of
-  the VIN ramp testbench at tt (from its run folder, 60 us), the enable
-  shifter of the first release with chargeb held at VIN ramps through,
-  the enable shifter with the timer alone stops at 1.7 us, and the
-  present one stops at 9.8 us. Without the timer's 10 pF the ramp passes,
-  but with an MOS capacitor in its place it stops at 2.4 us, so the stop
-  follows small changes anywhere in the circuit rather than one device,
-  although none of the new devices carries current during the ramp. No
-  cure has been found, and until one is, the start-up and ramp rows cannot
-  be judged at those corners.
+  The startup testbench stopped now and then with "timestep too small" on
+  an npn13G2 of the extracted core, at a disable, at a bandgap restart, as
+  ON rose or during the 10 us VIN ramp, and which case stopped moved with
+  every change of tolerance (``signoff sim signoff/raslo.toml startup`` at
+  the five corners in both modes). The unit named is always the first one
+  on the failing node (vbe_b or va), so the core's nodes as a whole do not
+  converge, not one device. Each of these only moved the stop: itl4 of 50,
+  vntol of 10 uV, a junction gmin of 10 pS, a 1 TOhm shunt on every node,
+  trapezoidal integration, the KLU solver, reltol of 1e-4, slower off
+  clamps in the bandgap amplifier (20 and 40 um channels on its mirror and
+  stage clamps), and the 40 all-VSS dummy units left out of the netlist
+  (working decks from the run folders at tt and ff_cold, and runs of all
+  five corners in both modes for the shunt, trapezoidal integration and
+  the current tolerance). The kit's default
+  current tolerance (abstol of 1 pA instead of the sign-off's 0.1 nA)
+  cleared ss_cold, ss_hot and ff_hot but not tt or ff_cold. The core's
+  units run at about 70 nA each and fall to pA within some 10 ns when the
+  bandgap turns off or restarts, and the second-order gear formula then
+  rejects every step. First-order integration (maxord=1) with the 1 pA
+  tolerance and trtol=1 ran the two stopping corners (tt and ff_cold) in
+  both modes through their cases in working decks from the run folders,
+  where second order had stopped. With the default trtol of 7, first
+  order stopped once (ff_cold, the first enable at 10 mA) and read the
+  highest output at ss_cold as 1.2047 V against 1.2048 V at second order.
+  The startup, VIN ramp, quiescent and hold testbenches set maxord=1, 1 pA,
+  trtol=1 and the 1 TOhm shunt. First order takes about three times the
+  steps of the second, so a startup run costs about 15 CPU minutes, which
+  sets the CI time in the README. The cause inside the kit's model was not
+  found, and whether every case passes at every corner is shown by the
+  sign-off run named in the README.
 
 Output before the soft start
-  Between EN and ON, VOUT rises to 0.16 V at 0.1 mA and 0.26 V at no load
-  at ff_hot (vout_before_start_v, startup at ff_hot), against the 0.05 V of
-  the own row output_before_start. The switch is open while ON is low, so
-  the fast-charge path plays no part in it. VREFF itself read 0.09 V 5 us
-  after EN with the hold-down on (working deck from the run folder at
-  ff_hot, 10 mA), so the error amplifier's input side is where to look.
-  The row stands unmet until that is mended.
+  Between EN and ON, VOUT rose to 0.16 V at 0.1 mA and 0.26 V at no load
+  at ff_hot (vout_before_start_v, startup at ff_hot). The switch is open
+  while ON is low, so the fast-charge path plays no part in it. The cause
+  was the error amplifier's tail, see "VOUT moved by +0.11 and -0.08 V
+  before the soft start" below, and the row hold_excursion now holds it.
+
 
 
 Regulation loop in both modes
@@ -823,7 +824,9 @@ Start-up stalled in an npn13G2 unit at the 1 us disable
   core, 0.09 us after EN falls for the 100 us disable at 10 mA. So the
   kick on the bias line was not the cause. What both stalls share is the
   bandgap's off clamps collapsing the core within about 12 ns while VOUT
-  falls through the resistive load. That is not mended.
+  falls through the resistive load. The testbenches now integrate these
+  edges at first order, see "Timestep too small at bandgap restarts" under
+  the fast charge above.
 
 The regulator never turned on at sf_bcs_hot
   In every transient at sf (2.75 V, 85 C, bcs) ON stayed low (``make
@@ -831,5 +834,7 @@ The regulator never turned on at sf_bcs_hot
   VREFF at 15 mV, below the 30 mV trip, with EN_HV, READY and ibias_aux
   up, but the VREFF comparator's output in enable_shifter stays at 0.48 V,
   too low for its NMOS gain stage against the 0.1 uA PMOS load, so the
-  discharged flag and the set delay never move. It lies outside the loop
-  and is not mended.
+  discharged flag and the set delay never move. The gain stage is now
+  16 um wide instead of 4 um, and ON rises 97 us after EN there (``signoff
+  sim benches/crossings.toml hold --corner sf_bcs_hot --samples 0``, 15.0
+  and 8.9 mV before the soft start at 0 and 0.1 mA).

@@ -352,3 +352,91 @@ circuits that were then planned in detail (next table).
        in both modes.
      - every bench once per mode through its parameter mode; rows
        gain_margin and gain_margin_1v0.
+
+Review of the modes and fast-charge circuits
+--------------------------------------------
+
+The circuits planned against R18 to R22 (the R_top short and its level
+shifter, a discharge pulse for the change to 1.0 V, the fast-charge switch
+and its timer, and the trim of both modes) were read by one more fresh
+reviewer with only the specification and the plan of the change. It worked
+the cases by hand and with a few single-device decks of its own. Its four
+findings, and the repairs that the first runs of the change asked for, are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The change from 1.2 to 1.0 V at no load with the planned discharge
+       pulse. The plan's discharge times were 1000 times too long: 42 pC
+       leaves 210 pF through the divider and bleed in 0.5 us, not 0.5 ms.
+       A 330 Ohm pulse would pull VOUT through 0.95 V within about 16 ns,
+       before the pass device can take the current over, and its end would
+       be a fast 3 mA release.
+     - serious
+     - No pulse was built. The loop alone moves VOUT to the new level.
+     - modechange at every corner at 0 and 10 mA, rows mode_change_low,
+       mode_change_high and mode_change_settle.
+   * - M2
+     - One TRIM input for two codes. A step is 0.40% in 1.2 V mode and
+       0.32% in 1.0 V mode, so the 1.2 V code leaves +0.69% in 1.0 V mode
+       for a part whose VREFF is 2.5% high.
+     - moderate
+     - The trim procedure gives a code for each mode, the SoC stores both
+       and writes the code of the mode with MODE (Integration in the
+       datasheet).
+     - trim in both modes over 30 samples, rows trimmed_output_1v0,
+       trim_prediction_1v0 and trim_misses_1v0; the trim procedure's test of
+       a reading that misses in 1.0 V mode only.
+   * - M3
+     - CI time. Every bench runs once per mode and the start-up testbench
+       gains cases, which by hand comes to 36 minutes on 8 cores.
+     - moderate
+     - Every start case is 0.4 ms with the fast charge, and the start-up,
+       VIN ramp and quiescent transients were cut to what their readings
+       need (9.3 ms of start-up transient became 4.4 ms).
+     - the CI time in the README.
+   * - M4
+     - The Verilog-A model has no MODE pin and would read 1.200 V where the
+       transistors give 1.000 V.
+     - moderate
+     - The model testbench compares the model with the transistors in
+       1.2 V mode. The model's modes are open.
+     - the open item model_modes.
+   * - M5
+     - Before the soft start at 0.1 mA, VOUT swung to +0.106 V some 6 us
+       after EN and to -0.083 V some 40 us after it (+0.263 and -0.174 V at
+       no load, ff_hot). The amplifier's tail turned on within a
+       microsecond while the folding sinks waited for their filtered gate
+       lines, so the tail filled fold_b up to VIN and fold_b drove the
+       floating VOUT through Cc.
+     - moderate
+     - The tail gate has its own filter of twice the sinks' time constant,
+       so the sinks conduct first.
+     - hold at every corner at 0 and 0.1 mA, row hold_excursion (at most
+       50 mV).
+   * - M6
+     - "Timestep too small" in an npn13G2 of the core at bandgap restarts,
+       disables and VIN ramps, at several corners once the fast charge and
+       the modes were in, with every stop moving when a tolerance moved.
+     - serious
+     - The start-up, VIN ramp, quiescent and hold testbenches integrate
+       with first order and the kit's default current tolerance (design
+       notes, Fast charge of the reference filter).
+     - startup, bgstart, quiescent and hold at every corner in both modes.
+   * - M7
+     - The regulator never turned on at the crossing of sf transistors with
+       bcs passives at 2.75 V and 85 C. The VREFF comparator's output only
+       reached 0.48 V, too little for its NMOS gain stage against its
+       0.1 uA load, so the enable wait never began.
+     - serious
+     - A gain stage four times as wide.
+     - hold and startup at the crossings (``make crossings``, RASLO
+       crossings document).
