@@ -125,8 +125,12 @@ all up). The startup testbench then reads VOUT at 2.9 uV, bgstart's peak is
 137 uA is that of a regulator held off. The testbenches that force the latch
 (loopgain, psrr, noise, loadstep, regulation) run normally there. The
 comparator's output stage is a slow NMOS against a fast PMOS load at 85 C,
-which only this corner combines. This is not mended and stays a failure of
-the crossings.
+which only this corner combines. The gain stage is now four times as wide
+(16 um), and with it ON rises 97 us after EN at sf_bcs_hot, with 15.0 and
+8.9 mV at the output before the soft start at 0 and 0.1 mA (``signoff sim
+benches/crossings.toml hold --corner sf_bcs_hot --samples 0``, the drawn
+filter extracted). The other testbenches were not run again at this
+crossing after the change.
 
 The startup testbench stopped with "Timestep too small" at fs_bcs_cold, at
 3.51009 ms, in the schematic core's unit xqa1, 0.09 us after EN falls for the
@@ -143,9 +147,13 @@ window through its gate-drain capacitance. The tail gate filter removed that
 kick, and the extracted-core copy with it ran through at ff_hot_low,
 ss_cold_high and ss_bcs_cold, but the stall at fs_bcs_cold shows that the kick
 was not the cause. The remaining candidate is the collapse of the core itself
-within nanoseconds at a disable under load. It was found too late to be
-mended and tested, so the start-up transient does not yet run to its end at
-every crossing.
+within nanoseconds at a disable under load. The same stops then
+appeared at the sign-off corners once the fast charge and the modes were in,
+and no tolerance or circuit change tried removed them until the start-up
+testbenches took first-order integration with a current tolerance of 1 pA
+(RASLO design notes, "Timestep too small at bandgap restarts"). The
+crossings were not run again with those settings, so whether the start-up
+transients now run to their end at fs_bcs_cold is not shown.
 
 The 1 ns load-step peak of about 2 V stays on the list of open items as the
 slew path.

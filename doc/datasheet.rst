@@ -1,15 +1,24 @@
 RASLO datasheet
 ===============
 
-RASLO is a linear regulator hard macro on IHP SG13G2 that makes 1.200 V at
-up to 10 mA from a 2.25 to 2.75 V rail for the VCO of a radio synthesizer.
+RASLO is a linear regulator hard macro on IHP SG13G2 that makes 1.200 V, or
+1.000 V with MODE high, at up to 10 mA from a 2.25 to 2.75 V rail for the VCO
+of a radio synthesizer.
 Its output noise is that of a filtered reference. The 0.6 V bandgap tap
 passes through an on-chip RC low-pass of 3 MOhm of rhigh into about 100 pF
 (cap_cmim stacked over sg13_hv MOS capacitance, a pole near 500 Hz) before it
 reaches the error amplifier, and a divider of gain 2 sets the output. The
 divider's lower leg is a 16-step rppd ladder, so a 4-bit production trim
-moves the output by about 0.4% a step over -3% to +3%. Every capacitor is on
-chip and no external part is needed.
+moves the output by about 0.4% a step over -3% to +3% (0.32% a step over
+about -2.4% to +2.4% in 1.0 V mode). Every capacitor is on chip and no
+external part is needed.
+
+In 1.0 V mode an hv NMOS shorts 4 kOhm of the 12 kOhm upper leg of the
+divider, so its gain is 1.667 with VREFF still at 0.6 V. At every start a
+second switch ties the filter capacitor straight to the bandgap tap for
+about 100 us, so the filter charges with the tap's time constant of about
+9 us and not through the 3 MOhm, and the regulator is within 1% of its
+output about 0.15 ms after EN.
 
 The macro is a folded-cascode error amplifier driving a PMOS pass device, with
 cascode compensation into the folding node and 200 pF of cap_cmim on VOUT.
@@ -35,15 +44,18 @@ Pin         Direction Level           Function
 =========== ========= =============== =================================================
 VIN         supply    2.25 to 2.75 V  input rail
 VSS         ground    0 V             analog and control ground
-VOUT        output    1.200 V         regulated supply of the VCO, 0 to 10 mA
+VOUT        output    1.2 or 1.0 V    regulated supply of the VCO, 0 to 10 mA
 VDDD        supply    1.08 to 1.32 V  supply of the trim decoder and ladder switches
 EN          input     VDDD CMOS       regulator on when high
 TRIM[3:0]   input     VDDD CMOS       trim code, 8 is the centre, higher codes give more
+MODE        input     VDDD CMOS       low for 1.200 V, high for 1.000 V
 =========== ========= =============== =================================================
 
-EN and TRIM[3:0] are in the VDDD domain and can be driven straight from the
-SoC's core logic. VDDD must be present for the regulator to run, because the
-enable input stage is fed from it.
+EN, TRIM[3:0] and MODE are in the VDDD domain and can be driven straight
+from the SoC's core logic. VDDD must be present for the regulator to run,
+because the enable input stage is fed from it. MODE is not gated by EN. With
+VDDD absent the divider takes the 1.0 V ratio, so a loss of VDDD or a
+disable can only lower the output's target.
 
 Operating conditions
 --------------------
@@ -58,7 +70,8 @@ Load current                     0 to 10 mA     the VCO, 10 pF in parallel
 Load current edges               1 us or slower for 10 mA steps (see Load steps)
 Capacitance added on VOUT        none           the loop was signed off with 200 pF on chip
                                                 and the VCO's 10 pF
-TRIM[3:0]                        static         set while EN is low (see Integration)
+TRIM[3:0]                        static         the code of the selected mode (see Integration)
+MODE                             any time       may change with EN high (see Mode changes)
 ================================ ============== =========================================
 
 Electrical characteristics
@@ -74,7 +87,11 @@ value. Unless a row says otherwise, each figure comes from
 README, on the transistor netlist with the bandgap core and the reference
 filter extracted from their layouts (source "transistors" below). Rows marked
 "model" come from the Verilog-A model with the parameters taken at that
-corner, and rows marked "layout" from the drawn cell alone.
+corner, and rows marked "layout" from the drawn cell alone. The start-up
+time comes from the working runs named in the README. The rows of the output
+at code 8, the trim, the regulation, the start-up peak, VDDD absence and the
+trim step are still the first release's figures (before the 1.0 V mode and
+the fast charge); the sign-off of this commit runs them again.
 
 .. list-table::
    :header-rows: 1
@@ -124,30 +141,30 @@ corner, and rows marked "layout" from the drawn cell alone.
      - regulation, transistors, tt
    * - Output noise
      - 10 kHz to 1 MHz, 10 mA
-     - 24.2 (ff_cold)
-     - 28.9
-     - 33.2 (ss_hot)
+     - 23.1 (ff_cold)
+     - 26.7
+     - 29.7 (ff_hot)
      - uVrms
      - noise, transistors
    * - Output noise density
      - 10 kHz, 10 mA
-     - 46.8 (ff_cold)
-     - 54.3
-     - 65.8 (ff_hot)
+     - 47.5 (ff_cold)
+     - 55.0
+     - 66.9 (ff_hot)
      - nV/rtHz
      - noise, transistors
    * - PSRR from VIN
      - 100 kHz, 10 mA
-     - 47.6 (ff_hot)
-     - 50.4
-     - 52.7 (ss_cold)
+     - 44.5 (ss_hot)
+     - 46.2
+     - 48.0 (ff_cold)
      - dB
      - psrr, transistors
    * - PSRR from VIN
      - 1 MHz, 10 mA
-     - 33.3 (ss_hot)
-     - 34.9
-     - 35.9 (ff_cold)
+     - 31.6 (ss_hot)
+     - 32.3
+     - 33.0 (ff_cold)
      - dB
      - psrr, transistors
    * - Rejection of VDDD ripple
@@ -159,30 +176,30 @@ corner, and rows marked "layout" from the drawn cell alone.
      - psrr, transistors
    * - Loop phase margin
      - 0.1 and 10 mA
-     - 95.7 (ff_hot, 0.1 mA)
-     - 96.9 to 98.0
-     - 99.1 (ss_cold, 10 mA)
+     - 91.5 (ff_hot, 0.1 mA)
+     - 92.5 to 93.8
+     - 94.5 (ss_cold, 10 mA)
      - deg
      - loopgain, transistors
    * - Loop phase margin
      - no load
-     - 93.7 (ff_hot)
-     - 95.2
-     - 96.8 (ss_cold)
+     - 89.6 (ff_hot)
+     - 90.9
+     - 92.0 (ss_cold)
      - deg
      - loopgain, transistors
    * - Quiescent current
      - no load, VIN and VDDD
-     - 150.6 (ss_cold, 2.25 V)
-     - 182.7
-     - 218.3 (ff_hot, 2.25 V)
+     - 150.9 (ss_cold, 2.25 V)
+     - 183.1
+     - 218.7 (ff_hot, 2.25 V)
      - uA
      - quiescent, transistors
    * - Start-up time
      - EN high to within 1%, 10 mA
-     - 0.99 (ff_hot)
-     - 1.32
-     - 1.58 (ss_cold)
+     - 0.128 (ff_hot)
+     - 0.153
+     - 0.191 (ss_cold)
      - ms
      - startup, transistors
    * - Highest output at start-up
@@ -195,8 +212,8 @@ corner, and rows marked "layout" from the drawn cell alone.
    * - Highest output on a VIN ramp
      - 10 us and 1 ms ramps with EN high, 0.1 mA
      - 
-     - 1.2019
-     - 1.2094 (ss_hot)
+     - 1.2020
+     - 1.2102 (ss_hot)
      - V
      - bgstart, transistors
    * - Output with VDDD absent
@@ -223,7 +240,7 @@ corner, and rows marked "layout" from the drawn cell alone.
    * - Bandgap amplifier phase margin
      -
      - 67.3 (ss_cold)
-     - 72.8
+     - 72.9
      - 80.4 (ff_hot)
      - deg
      - bgloop, transistors
@@ -372,49 +389,73 @@ Mode changes
 
 EN high starts the regulator. The bandgap and its amplifier start first, and
 once the enable logic reads the bias ready, the gate of the pass device is
-released and VREFF rises through the 500 Hz filter, so every start is a soft
-start and VOUT follows VREFF to 1.2 V without overshoot. VOUT is within 1% of
-its final value 0.99 (ff_hot) to 1.58 ms (ss_cold) after EN rises (startup
-testbench, 10 mA, in ``signoff run signoff/raslo.toml`` in the run of ``.ci/run`` named in the README).
+released and VREFF rises, so every start is a soft start and VOUT follows
+VREFF without overshoot. As ON rises, a switch ties VREFF to the bandgap tap
+for 77 us (ff_hot) to 137 us (ss_cold), so the filter charges with the tap's
+time constant of about 9 us, and when the switch opens VREFF is within
+0.007% of the tap and moves by about 0.1 mV. VOUT is within 1% of its final
+value 0.128 ms (ff_hot) to 0.191 ms (ss_cold) after EN rises, in both modes
+(working runs of the startup testbench at each corner, README). From EN until
+ON rises the pass device is held off and VOUT stays within 15.5 mV of 0 V
+(hold testbench, ff_hot, no load, schematic).
 
 .. image:: datasheet_startup.png
    :width: 70%
 
-At 0.1 mA the start-up testbench at tt (``signoff sim signoff/raslo.toml
-startup --corner tt``, the curve above) also shows a short excursion before
-the soft start: VOUT reaches +0.104 V about 5 us after EN rises and
--0.083 V about 40 us after it, each for some 10 us. No row measures it,
-its cause has not been analysed, and the other corners were not examined
-for it. At 10 mA it does not appear. A VCO that must not see its supply
-move while disabled should be held in reset until VOUT has settled.
+The curve above is from the first release, whose start took about 1.3 ms
+through the 3 MOhm. It was not drawn again for the fast charge.
 
 EN low turns the pass device off (its gate is pulled to VIN), holds VREFF at
-VSS and stops the bandgap. VOUT then falls with the VCO's current and the
-25 uA bleed. After EN falls, the regulator does not restart until VREFF has
-been below about 30 mV for about 120 us, even if EN returns sooner. A
-disable of any length, 0.3 us to 100 us included, is then followed by a full
-soft start, and VOUT stays at or below 1.2095 V (ss_hot) at every corner
-(startup testbench, same run).
+VSS, opens the fast-charge switch and stops the bandgap. VOUT then falls with
+the VCO's current and the bleed. After EN falls, the regulator does not
+restart until VREFF has been below about 30 mV for about 120 us, even if EN
+returns sooner, and every restart is a full soft start with the fast charge.
+An EN glitch of 0.05 to 0.3 us that is shorter than the disable delay leaves
+ON high and does not close the switch again. A drop of VDDD with EN high
+turns the regulator off the same way, and the divider falls back to the
+1.0 V ratio. The startup testbench runs each of these cases from a settled
+output, with disables of 0.3 us to 100 us and a VIN interruption.
 
 A VIN ramp with EN high (10 us and 1 ms ramps were simulated) also gives a
-soft start, with VOUT at most 1.2094 V (ss_hot). With VDDD absent the
-regulator stays off whatever EN does: VOUT stays at or below 1.1 mV and the
-macro draws at most 16 nA from VIN (ff_hot). Both are from the bgstart
-testbench in the same run.
+soft start, with VOUT at most 1.2102 V (ss_hot, bgstart testbench in the
+clean-clone run named in the README). With VDDD absent the regulator stays
+off whatever EN does.
+
+MODE may change with EN high. The R_top short closes or opens within about
+0.2 us of the MODE edge, and the loop moves VOUT to the new level within
+1.3 us at every corner, at no load and at 10 mA, between 0.9803 V (ff_cold,
+no load) and 1.2100 V (ss_hot) on the way (modechange testbench at the five
+corners, schematic, README). No discharge path is needed: the divider and the
+bleed take the 42 pC of a 0.2 V step from 210 pF in about 0.5 us. The SoC
+should write the trim code of the new mode with MODE.
 
 Trim procedure
 --------------
 
-The trim is set once on the tester. The output is read at code 8 with 2.5 V
-on VIN, 1 mA of load and the part at 27 C, and ``python3 -m raslo.trim
-READING`` prints the code and the output it predicts. The procedure uses the
-exact ratio of the drawn ladder (R_top 12 kOhm, R_fix 11.328 kOhm, 16 steps of
-96 Ohm and a 3 Ohm switch across the steps beneath it). Over the 30
+The trim is set once on the tester. The output is read at code 8 in 1.2 V
+mode with 2.5 V on VIN, 1 mA of load and the part at 27 C, and ``python3 -m
+raslo.trim READING`` prints a code for each mode with the output it predicts
+and the residual. The procedure uses the exact ratio of the drawn ladder
+(R_top 12 kOhm, or 8 kOhm plus the 12 Ohm of the R_top short in 1.0 V mode,
+R_fix 11.328 kOhm, 16 steps of 96 Ohm, a 3 Ohm switch across the steps
+beneath it, and the leakage of the 15 open switches at 27 C). A part whose
+predicted residual is beyond 0.5% in either mode is a miss: the procedure
+names it and exits with code 1, and the part should be rejected.
+
+The open trim switches are minimum-length lv NMOS devices, which on this kit
+leak less than longer ones. At 85 C on fast silicon they carry up to 1.6 uA
+in all with up to 67 mV across them on code 0, which raises the output by
+about 1.3 mV in 1.2 V mode and 0.9 mV in 1.0 V mode (0.2 mV on code 8,
+nothing on code 15). At 27 C it is 25 uV. The trim procedure carries the
+27 C figure, and the shift at hot fast corners is part of the regulation
+figures below. The 1.0 V code is not the 1.2 V code: a step moves the
+output by 0.40% in 1.2 V mode and 0.32% in 1.0 V mode. Over the 30
 mismatch samples of the trim testbench (tt, ``signoff run signoff/raslo.toml``
 in the run of ``.ci/run`` named in the README) its
 prediction was within 0.051 mV of the simulated output at the chosen
-code. The code is then held in the SoC's own non-volatile
-storage and driven onto TRIM[3:0].
+code. Both codes are then held in the SoC's own
+non-volatile storage, and TRIM[3:0] carries the code of the mode that MODE
+selects.
 
 Over the 30 mismatch samples of the trim testbench (tt, ``signoff run
 signoff/raslo.toml``), the output at code 8 spread from 1.1778 to 1.2226 V,
@@ -435,16 +476,16 @@ VCO load
 
 Decoupling
   No external capacitor is needed or wanted on VOUT. VIN should be a clean
-  analog rail. Its ripple is rejected by 47.6 dB or more at 100 kHz and
-  33.3 dB or more at 1 MHz over the five corners (psrr testbench, 10 mA, in
-  the run named in the README). The testbenches feed VIN through 0.5 Ohm.
+  analog rail. Its ripple is rejected by 44.5 dB or more at 100 kHz and
+  31.6 dB or more at 1 MHz over the five corners in 1.2 V mode (psrr
+  testbench, 10 mA, in the clean-clone run named in the README), and by
+  50.7 dB or more at 100 kHz in 1.0 V mode (working run A of the README). The testbenches feed VIN through 0.5 Ohm.
 
 VDDD domain
-  EN and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
+  EN, MODE and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
   the ladder directly, so VDDD ripple reaches VOUT through the switch
-  resistance. It is rejected by 69.9 dB or more at 100 kHz (ss_cold, worst
-  of codes 0, 8 and 15, psrr testbench in the same run). Set the trim
-  while EN is low. A change of TRIM[3:0] with EN high is not characterised:
+  resistance. Set the trim while EN is low, and write the code of the new
+  mode together with MODE when the mode changes with EN high. A change of TRIM[3:0] with EN high is not characterised:
   the model testbench steps the transistors' code one pin at a time with
   20 ns edges at 1 mA, but reads only the settled output at the end of each
   20 us hold, and no row measures the output between codes. A jump across

@@ -1,19 +1,22 @@
 # RASLO
 
 RASLO is an ultra-low-noise linear regulator hard macro on IHP SG13G2. It makes
-1.200 V at up to 10 mA from a 2.25 to 2.75 V rail and supplies the VCO of a
-radio synthesizer. Its output noise is set by the reference, so the bandgap tap
+1.200 V, or 1.000 V with MODE high, at up to 10 mA from a 2.25 to 2.75 V rail
+and supplies the VCO of a radio synthesizer. Its output noise is set by the reference, so the bandgap tap
 passes through an on-chip RC low-pass (3 MOhm of rhigh into about 100 pF of
 cap_cmim stacked over sg13_hv MOS capacitance, a pole near 500 Hz) before it
-reaches the error amplifier. A 4-bit trim moves the output by about 0.4% a step
-over a range of -3% to +3%.
+reaches the error amplifier. At every start a switch across the rhigh chain
+charges the filter from the tap for about 100 us, so the start-up takes about
+0.15 ms instead of 1.3 ms. A 4-bit trim moves the output by about 0.4% a step
+over a range of -3% to +3% (0.32% a step over about -2.4% to +2.4% in 1.0 V
+mode).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, simulated
 in ngspice. The bandgap core and the reference filter are drawn from the kit's
 PCells and run extracted in every testbench of the regulator; the other blocks
 are simulated from their schematics. A Verilog-A model with the macro's pins,
 its parameters taken from the blocks at each corner, agrees with the
-transistors at all 16 trim codes. The trim decoder has a self-checking
+transistors at all 16 trim codes in 1.2 V mode (it has no MODE pin yet). The trim decoder has a self-checking
 testbench and a reset test in Icarus and goes through the kit's OpenROAD flow.
 The RASLO datasheet (in doc/) is what an SoC team reads before it places RASLO.
 
@@ -25,16 +28,26 @@ VIN ──┬──────────────┬───────�
  bandgap_amp ─VBG─ bandgap_core ─VTAP─ ref_filter ─VREFF─►(−) error_amp ─VGATE─ pass_device ─┬─ VOUT
  (start-up, IBIAS,  (npn 8:64)    0.6 V  (3 MOhm, 100 pF)       (+)◄─VFB─ feedback_ladder ◄──┤
   READY)                                   ▲ held at VSS                     ▲ SEL[15:0]   output_cap
-                                           │ while ON is low                 │             (200 pF, bleed)
-VDDD ─ EN ─ enable_shifter ─ EN_HV ─► bandgap                    TRIM[3:0] ─ trim_decoder
-                 ▲ READY, VREFF  └─ ON, ONB ─► ref_filter, pass_device
+                                           │ while ON is low,                │ SHORT       (200 pF, bleed)
+                                           │ tied to VTAP ~100 us after ON   │
+VDDD ─ EN ─ enable_shifter ─ EN_HV ─► bandgap       mode_shifter ◄─ HIGH ─ trim_decoder ◄─ TRIM[3:0], MODE
+                 ▲ READY, VREFF  └─ ON, ONB, CHARGEB ─► ref_filter, pass_device
 ```
 
 ON is EN_HV and READY, and once ON falls it stays low until VREFF has read
 below about 30 mV for about 120 us, which also lets the bandgap and the
 amplifier bias settle. While ON is low, VREFF is held at VSS and VGATE
 at VIN, so every start (a first enable, a short disable, a VIN ramp or dip) is
-a soft start through the filter.
+a soft start through the filter. When ON rises, the timer in enable_shifter
+closes the fast-charge switch of ref_filter (VTAP to VREFF) for about 100 us
+(77 us at ff_hot, 137 us at ss_cold), and it closes again only after ON has
+fallen and risen.
+
+The decoder raises HIGH (1.2 V requested) whenever MODE is low, whatever EN
+is. mode_shifter carries it to VIN level, and its output SHORT closes the hv
+NMOS across the 4 kOhm of R_top next to VFB unless 1.2 V is requested with
+VDDD present. So the divider's default is the 1.0 V ratio, and a disable or
+a loss of VDDD can only lower the target.
 
 ## Pins
 
@@ -54,69 +67,68 @@ and must stay 0 in a design.
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of the commit
-that gave the trim procedure and the model testbench one ladder formula
-(18 min 6 s on 8 cores with an empty HOME; the spec check of `signoff run
-signoff/raslo.toml` took 793 s of it and its fault check 241 s), at the
-corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V,
--40 and 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and
-85 C, bcs). The Worst column gives the worst value of all corners with the
-corner that made it. Trim rows run 30 mismatch samples at tt. The sign-off's
-own table calls every analog row "met on the schematic", because it sees the
-regulator's top netlist; that netlist carries the extracted core.
+The figures of the 1.2 V mode below come from the run of `.ci/run` on a clean
+clone of commit 4b97d83 (8 cores, empty HOME), read from its run folders
+while its sign-off of signoff/raslo.toml was still under way, at the corners
+of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and
+85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs).
+The start-up rows, the trim rows and every row of the 1.0 V mode had not been
+reached when this README was written, so their figures are those of the
+working runs named in the second table, each `signoff sim` of one testbench
+on the same circuits. The last line of that sign-off, and its time, are the
+verdict (see Status). The Worst column gives the worst corner.
 
-The source column says what each figure was simulated on. "Extracted core"
-means the whole regulator as transistors, with the bandgap core and the
-reference filter from their extracted layouts and every other block from its
-schematic with estimated wire loads (the core on Magic's netlist with npn
-self-heating off). "Model" rows compare the Verilog-A model, with its
-parameters taken at the same corner from the blocks (the bandgap core and the
-reference filter extracted, the rest as schematics), with the same regulator
-as transistors. The logic rows run the decoder's RTL and its
-synthesised netlist; the flow rows its routed layout from the flow.
-
-| Row | Limit | tt | Worst, where | Source | Status |
-|---|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 28.9 uVrms | 33.2 uVrms, ss_hot | extracted core | met |
-| Output after trim, 27 C, 2.5 V, 1 mA (trim) | 1.194 to 1.206 V | 1.1976 to 1.2024 V over 30 samples | same | extracted core | met |
-| Lowest output at the trim code, 2.25 to 2.75 V, 0.1 to 10 mA (regulation) | at least 1.176 V | 1.1996 V (-40 C) | 1.1951 V, ss_cold | extracted core | met |
-| Highest output at the trim code (regulation) | at most 1.224 V | 1.2020 V (85 C) | 1.2020 V, tt at 85 C | extracted core | met |
-| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 96.9 deg | 95.7 deg, ff_hot at 0.1 mA | extracted core | met |
-| Loop phase margin with no load (loopgain) | at least 45 deg | 95.2 deg | 93.7 deg, ff_hot | extracted core | met |
-| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 50.4 dB | 47.6 dB, ff_hot | extracted core | met |
-| Start-up from enable to within 1%, 10 mA (startup) | at most 3 ms | 1.32 ms | 1.58 ms, ss_cold | extracted core | met |
-| Quiescent current at no load (quiescent) | at most 200 uA | 182.7 uA | tt only | extracted core | met |
-| Output at code 8 under 10 mA, typical (startup) | 1.194 to 1.206 V | 1.2015 V | tt only | extracted core | met |
-| Output at code 8 under 10 mA, all corners (startup) | 1.164 to 1.236 V | 1.2015 V | 1.1965 V ff_cold, 1.2090 V ss_hot | extracted core | met |
-| Highest output from enable and after disables of 0.3 us to 100 us, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2095 V, ss_hot | extracted core | met |
-| Highest output on 10 us and 1 ms VIN ramps with EN high, until settled (bgstart) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot | extracted core | met |
-| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | extracted core | met |
-| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.8 deg | 67.3 deg, ss_cold | extracted core | met |
-| Model against transistors, worst of 16 codes, 1 mA (model, model_agreement) | at most 3 mV | 0.0148 mV | 0.8848 mV, ff_hot | model and extracted core | met |
-| Self-checking logic testbench, failed checks (logic, logic_bench) | 0 | 0 of 2048 on the RTL and 2048 on the netlist | no corners | RTL and synthesised netlist | met |
-| Outputs unknown after reset (logic, logic_reset) | 0 | 0, 23 checks on each | no corners | RTL and synthesised netlist | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow, flow_setup) | at least 0 ns | 2.4341 ns | the flow's corners | flow layout | met |
-| Worst hold slack (flow, flow_hold) | at least 0 ns | 0.3697 ns | the flow's corners | flow layout | met |
-| Routing violations after detailed routing (flow, flow_routing) | 0 | 0 | the flow's layout | flow layout | met |
-| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 54.3 nV/rtHz | 65.8 nV/rtHz, ff_hot | extracted core | met |
-| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 34.9 dB | 33.3 dB, ss_hot | extracted core | met |
-| Output at code 8 before trim (trim, stretch) | printed | 1.1778 to 1.2226 V | tt only | extracted core | printed |
-
-Our own rows, beyond the specification's:
+"Extracted core" means the whole regulator as transistors, with the bandgap
+core and the reference filter from their extracted layouts and every other
+block from its schematic with estimated wire loads. "Schematic" means every
+block from its schematic.
 
 | Row | Limit | tt | Worst, where | Source |
 |---|---|---|---|---|
-| Mean trim step of the model, in percent of code 8 (model, model_trim_step) | 0.3 to 0.5% | 0.3980% | 0.3956% ss_hot, 0.4010% ff_cold | model |
-| Lowest output on load steps to 10 mA from 0.1 and 0 mA, 1 us edges (loadstep) | at least 1.14 V | 1.1642 V | 1.1573 V, ff_hot | extracted core |
-| Highest output on load steps from 10 mA to 0.1 and 0 mA, 1 us edges (loadstep) | at most 1.26 V | 1.2361 V | 1.2516 V, ss_hot | extracted core |
-| Highest output on load steps, 1 ns edges (loadstep, stretch) | at most 1.5 V | 2.077 V | 2.099 V, ss_cold (unmet) | extracted core |
-| Regulation over 10 mismatch samples at -40, 27 and 85 C (regulation) | 1.176 to 1.224 V | 1.1922 to 1.2036 V | tt only | extracted core |
-| Quiescent current at no load, every corner, 2.25 and 2.75 V (quiescent) | at most 250 uA | 182.3 to 182.4 uA | 218.3 uA, ff_hot at 2.25 V | extracted core |
-| VDDD rejection at 100 kHz, worst of codes 0, 8 and 15 (psrr) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold | extracted core |
-| Bandgap tap after a 1 ms ramp, +3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.5938 V | 0.5923 V, ss_cold | extracted core |
-| Bandgap tap after a 1 ms ramp, -3 sigma amplifier offset (bgoffset) | 0.57 to 0.63 V | 0.6003 V | 0.5989 V ss_cold, 0.6023 V ss_hot | extracted core |
-| Highest output with VIN up and VDDD and EN at 0 V (bgstart) | at most 0.05 V | 1.0 mV | 1.1 mV, ff_hot | extracted core |
-| Supply current with VIN up and VDDD and EN at 0 V (bgstart) | at most 1 uA | 0.1 nA | 16 nA, ff_hot | extracted core |
+| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 26.7 uVrms | 29.7 uVrms, ff_hot | extracted core |
+| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 55.0 nV/rtHz | 66.9 nV/rtHz, ff_hot | extracted core |
+| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 46.2 dB | 44.5 dB, ss_hot | extracted core |
+| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 32.3 dB | 31.6 dB, ss_hot | extracted core |
+| VDDD rejection at 100 kHz, codes 0, 8 and 15 (psrr, own) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold | extracted core |
+| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 92.5 and 93.8 deg | 91.5 deg, ff_hot at 0.1 mA | extracted core |
+| Loop phase margin with no load (loopgain) | at least 45 deg | 90.9 deg | 89.6 deg, ff_hot | extracted core |
+| Loop gain margin at 0, 0.1 and 10 mA (loopgain, own) | at least 6 dB | 11.6 dB | 10.9 dB, ff_cold at 0.1 mA | extracted core |
+| Quiescent current at no load (quiescent) | at most 200 uA | 183.1 uA | tt only | extracted core |
+| Quiescent current, every corner, 2.25 and 2.75 V (quiescent, own) | at most 250 uA | 182.8 to 183.1 uA | 218.7 uA, ff_hot at 2.25 V | extracted core |
+| Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.2020 V | 1.2102 V, ss_hot | extracted core |
+| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | extracted core |
+| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.9 deg | 67.3 deg, ss_cold | extracted core |
+
+Rows of the 1.0 V mode, the fast charge and the mode change, from working
+runs of this change (the command of each is given once below the table):
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Gain margin at 0, 0.1 and 10 mA, 1.0 V mode (gain_margin_1v0) | at least 6 dB | 9.32 dB worst, ff_cold | A |
+| Phase margin at 0, 0.1 and 10 mA, 1.0 V mode (phase_margin_1v0) | at least 45 deg | 89.1 deg worst, ff_hot | A |
+| PSRR at 100 kHz, 1.0 V mode (psrr_100k_1v0) | at least 25 dB | 50.7 dB worst | A |
+| Noise, 10 kHz to 1 MHz, 1.0 V mode (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms tt, 25.2 worst | A |
+| 1 us load steps, 1.2 V mode (load_step_low, load_step_high) | 1.14 to 1.26 V | 1.1699 V ff_hot, 1.2452 V ss_hot | A |
+| 1 us load steps, 1.0 V mode (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9708 V ff_hot, 1.0423 V ss_hot | A |
+| Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | A |
+| Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 15.5 mV worst, ff_hot, no load (14.6 mV in 1.0 V mode) | B |
+| Start-up to within 1%, 10 and 0.1 mA (startup_fast, startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold, both modes | C |
+| Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0175 V tt | C |
+| Mode change with EN high, lowest and highest (mode_change_low, mode_change_high) | 0.95 to 1.26 V | 0.9803 V ff_cold, 1.2100 V ss_hot | D |
+| Mode change, settled within 1% (mode_change_settle) | at most 100 us | 1.29 us worst, ss_hot | D |
+| Trim prediction error, 1.0 V mode (trim_prediction_1v0) | at most 0.5 mV | 0.002 mV, tt nominal | E |
+| Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 68.4 deg worst, ss_cold | F |
+
+- A: `signoff sim signoff/raslo.toml loopgain loadstep noise psrr quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic (before the last changes of enable_shifter, which the loop does not see in these testbenches).
+- B: `signoff sim signoff/raslo.toml hold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic.
+- C: working decks from the run folders of `signoff sim signoff/raslo.toml startup` at each corner with first-order integration (tt and ff_cold) and second-order where it ran through (ss_cold, ss_hot, ff_hot), extracted core.
+- D: `signoff sim signoff/raslo.toml modechange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, schematic.
+- E: `signoff sim signoff/raslo.toml trim --corner tt --schematic --samples 0 --at mode=1`, schematic, no mismatch.
+- F: `signoff sim signoff/raslo.toml bgloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at charge=1`, extracted core.
+
+The figures of the first release's other rows (trim over 30 samples,
+regulation, model agreement, logic and flow) are in the RASLO datasheet with
+their runs; they are rerun by the sign-off of this commit.
 
 ## Drawn blocks
 
@@ -212,19 +224,18 @@ items.
 
 ## Status
 
-Every part of the specification is built. `signoff run` ends SIGNOFF PASS on
-signoff/bandgap_core.toml and signoff/ref_filter.toml, and SIGNOFF PASS on
-signoff/raslo.toml. The one open item in `signoff/pending` is the slew path:
-with 1 ns load edges VOUT peaks at 2.0991 V (ss_cold) against the stretch
-row's 1.5 V, and three recorded attempts (RASLO design notes, section "No slew
-path for 1 ns edges") did not reach it, so the datasheet requires load edges of
-1 us or slower. The four planted faults are [[fault]] entries, and each is
-caught: a bleed resistor drawn a decimal place short (quiescent), trim steps
-drawn half as wide (the model's trim step, model_trim_step), a joint of the
-filter resistor left out of the drawing (LVS of the reference filter) and a
-decoder that ignores EN (logic_bench). The crossings of the specification's
-ranges (`make crossings`) and their results are in the RASLO crossings
-document.
+The 1.0 V mode (MODE pin, R_top short, level shifter, trim of both modes),
+the fast-charge path of the filter with its drawing, the mode-change and
+hold testbenches, the gain-margin rows and the crossings with sf and fs
+transistors are built. `signoff run` ended SIGNOFF PASS on
+signoff/bandgap_core.toml and signoff/ref_filter.toml in the clean-clone run
+of 4b97d83. Its sign-off of signoff/raslo.toml had not ended when this was
+written, and its start-up testbench runs for about 15 CPU minutes a corner
+with first-order integration, so that run takes well over the 25 minutes
+aimed at for CI on 8 cores. The open items in `signoff/pending` are the slew
+path (1 ns load edges, a stretch row) and the model's modes (the Verilog-A
+model has no MODE pin yet). The crossings were not run again after the last
+changes (RASLO crossings document).
 
 The design review of the plan and its fixes are in the RASLO design review,
 and every failure met while designing is in the RASLO design notes (both in
