@@ -88,7 +88,7 @@ README, on the transistor netlist with the bandgap core and the reference
 filter extracted from their layouts (source "transistors" below). Rows marked
 "model" come from the Verilog-A model with the parameters taken at that
 corner, and rows marked "layout" from the drawn cell alone. The start-up
-time comes from the working runs named in the README. The rows of the output
+time comes from the clean-clone run too. The rows of the output
 at code 8, the trim, the regulation, the start-up peak, VDDD absence and the
 trim step are still the first release's figures (before the 1.0 V mode and
 the fast charge); the sign-off of this commit runs them again.
@@ -197,9 +197,9 @@ the fast charge); the sign-off of this commit runs them again.
      - quiescent, transistors
    * - Start-up time
      - EN high to within 1%, 10 mA
-     - 0.128 (ff_hot)
+     - 0.129 (ff_hot)
      - 0.153
-     - 0.191 (ss_cold)
+     - 0.192 (ss_cold)
      - ms
      - startup, transistors
    * - Highest output at start-up
@@ -394,8 +394,9 @@ VREFF without overshoot. As ON rises, a switch ties VREFF to the bandgap tap
 for 77 us (ff_hot) to 137 us (ss_cold), so the filter charges with the tap's
 time constant of about 9 us, and when the switch opens VREFF is within
 0.007% of the tap and moves by about 0.1 mV. VOUT is within 1% of its final
-value 0.128 ms (ff_hot) to 0.191 ms (ss_cold) after EN rises, in both modes
-(working runs of the startup testbench at each corner, README). From EN until
+value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises (startup
+testbench in the clean-clone run named in the README), and 0.128 to
+0.191 ms in 1.0 V mode (working runs named there). From EN until
 ON rises the pass device is held off and VOUT stays within 15.5 mV of 0 V
 (hold testbench, ff_hot, no load, schematic).
 
@@ -423,9 +424,9 @@ off whatever EN does.
 
 MODE may change with EN high. The R_top short closes or opens within about
 0.2 us of the MODE edge, and the loop moves VOUT to the new level within
-1.3 us at every corner, at no load and at 10 mA, between 0.9803 V (ff_cold,
-no load) and 1.2100 V (ss_hot) on the way (modechange testbench at the five
-corners, schematic, README). No discharge path is needed: the divider and the
+1.22 us at every corner, at no load and at 10 mA, between 0.9861 V (ff_cold,
+no load) and 1.2100 V (ss_hot) on the way (modechange testbench in the
+clean-clone run named in the README). No discharge path is needed: the divider and the
 bleed take the 42 pC of a 0.2 V step from 210 pF in about 0.5 us. The SoC
 should write the trim code of the new mode with MODE.
 

@@ -72,8 +72,8 @@ clone of commit 4b97d83 (8 cores, empty HOME), read from its run folders
 while its sign-off of signoff/raslo.toml was still under way, at the corners
 of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and
 85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs).
-The start-up rows, the trim rows and every row of the 1.0 V mode had not been
-reached when this README was written, so their figures are those of the
+The trim, regulation and model rows and every row of the 1.0 V mode had not
+been reached when this README was written, so their figures are those of the
 working runs named in the second table, each `signoff sim` of one testbench
 on the same circuits. The last line of that sign-off, and its time, are the
 verdict (see Status). The Worst column gives the worst corner.
@@ -98,6 +98,13 @@ block from its schematic.
 | Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.2020 V | 1.2102 V, ss_hot | extracted core |
 | Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | extracted core |
 | Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.9 deg | 67.3 deg, ss_cold | extracted core |
+| Start-up to within 1%, 10 mA (startup, and own row startup_fast at most 0.5 ms) | at most 3 ms | 0.153 ms | 0.192 ms, ss_cold | extracted core |
+| Output at code 8 under 10 mA (startup, function_typical and function_corners) | 1.194 to 1.206 V (tt), 1.164 to 1.236 V | 1.2013 V | 1.1968 V ff_hot, 1.2082 V ss_hot | extracted core |
+| Highest output over every start case, 0, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2090 V, ss_hot | extracted core |
+| 1 us load steps, lowest and highest (loadstep, own) | 1.14 to 1.26 V | 1.1763 and 1.2316 V | 1.1700 V ff_hot, 1.2453 V ss_hot | extracted core |
+| 1 ns load steps, highest (loadstep, own stretch) | at most 1.5 V | 2.0126 V | 2.0330 V, ss_cold (unmet) | extracted core |
+| Mode change with EN high at 0 and 10 mA, lowest and highest (modechange, own) | 0.95 to 1.26 V | 0.9979 and 1.2034 V | 0.9861 V ff_cold, 1.2100 V ss_hot | extracted core |
+| Mode change, settled within 1% (modechange, own) | at most 100 us | 0.82 us | 1.22 us, ss_hot | extracted core |
 
 Rows of the 1.0 V mode, the fast charge and the mode change, from working
 runs of this change (the command of each is given once below the table):
@@ -108,21 +115,17 @@ runs of this change (the command of each is given once below the table):
 | Phase margin at 0, 0.1 and 10 mA, 1.0 V mode (phase_margin_1v0) | at least 45 deg | 89.1 deg worst, ff_hot | A |
 | PSRR at 100 kHz, 1.0 V mode (psrr_100k_1v0) | at least 25 dB | 50.7 dB worst | A |
 | Noise, 10 kHz to 1 MHz, 1.0 V mode (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms tt, 25.2 worst | A |
-| 1 us load steps, 1.2 V mode (load_step_low, load_step_high) | 1.14 to 1.26 V | 1.1699 V ff_hot, 1.2452 V ss_hot | A |
 | 1 us load steps, 1.0 V mode (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9708 V ff_hot, 1.0423 V ss_hot | A |
 | Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | A |
 | Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 15.5 mV worst, ff_hot, no load (14.6 mV in 1.0 V mode) | B |
-| Start-up to within 1%, 10 and 0.1 mA (startup_fast, startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold, both modes | C |
+| Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | C |
 | Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0175 V tt | C |
-| Mode change with EN high, lowest and highest (mode_change_low, mode_change_high) | 0.95 to 1.26 V | 0.9803 V ff_cold, 1.2100 V ss_hot | D |
-| Mode change, settled within 1% (mode_change_settle) | at most 100 us | 1.29 us worst, ss_hot | D |
 | Trim prediction error, 1.0 V mode (trim_prediction_1v0) | at most 0.5 mV | 0.002 mV, tt nominal | E |
 | Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 68.4 deg worst, ss_cold | F |
 
 - A: `signoff sim signoff/raslo.toml loopgain loadstep noise psrr quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic (before the last changes of enable_shifter, which the loop does not see in these testbenches).
 - B: `signoff sim signoff/raslo.toml hold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic.
 - C: working decks from the run folders of `signoff sim signoff/raslo.toml startup` at each corner with first-order integration (tt and ff_cold) and second-order where it ran through (ss_cold, ss_hot, ff_hot), extracted core.
-- D: `signoff sim signoff/raslo.toml modechange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, schematic.
 - E: `signoff sim signoff/raslo.toml trim --corner tt --schematic --samples 0 --at mode=1`, schematic, no mismatch.
 - F: `signoff sim signoff/raslo.toml bgloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at charge=1`, extracted core.
 
