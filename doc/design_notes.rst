@@ -509,6 +509,18 @@ the closed one sit at a few mV and the far ones at several VT. The
 conductance at ff_hot falls from 4.9 uS at 4.5 mV to 2.45 uS at 67 mV, so
 one value taken at mid-ladder misses single switches by up to 37%.
 
+Trim prediction in 1.0 V mode off by up to 1 mV
+  Over the 30 mismatch samples the trimmed output in 1.0 V mode differed
+  from the trim procedure's prediction by up to 0.980 mV, against 0.082 mV
+  in 1.2 V mode and our own row's 0.5 mV (trim testbench in the clean-clone
+  run of ``.ci/run`` on 4b97d83). Every sample still trimmed to 0.9985 to
+  1.0017 V, inside the 0.5% of the output. The prediction takes VREFF from
+  the reading in 1.2 V mode, where the whole of R_top counts, and the 1.0 V
+  ratio uses only two of its three segments, so a mismatch of the shorted
+  segment against the other two moves the 1.0 V output without showing in
+  the reading. This is the likely cause and was not checked further. The
+  row trim_prediction_1v0 stays open.
+
 Mode level shifter
 ~~~~~~~~~~~~~~~~~~
 

@@ -120,13 +120,16 @@ runs of this change (the command of each is given once below the table):
 | Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 15.5 mV worst, ff_hot, no load (14.6 mV in 1.0 V mode) | B |
 | Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | C |
 | Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0175 V tt | C |
-| Trim prediction error, 1.0 V mode (trim_prediction_1v0) | at most 0.5 mV | 0.002 mV, tt nominal | E |
+| Output after trim, 30 samples, 1.2 V mode (trim, trimmed_output) | 1.194 to 1.206 V | 1.1978 to 1.2025 V (before trim 1.1855 to 1.2286 V) | clean-clone run |
+| Output after trim, 30 samples, 1.0 V mode (trimmed_output_1v0) | 0.995 to 1.005 V | 0.9985 to 1.0017 V, no miss | clean-clone run |
+| Trim prediction error, 30 samples (trim_prediction, trim_prediction_1v0) | at most 0.5 mV | 0.082 mV in 1.2 V mode, 0.980 mV in 1.0 V mode (unmet, open item) | clean-clone run |
+| Output at the 1.0 V code over supply, load and temperature (regulation_low_1v0, regulation_high_1v0) | 0.98 to 1.02 V | 0.9971 to 1.0022 V | clean-clone run |
 | Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 68.4 deg worst, ss_cold | F |
 
 - A: `signoff sim signoff/raslo.toml loopgain loadstep noise psrr quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic (before the last changes of enable_shifter, which the loop does not see in these testbenches).
 - B: `signoff sim signoff/raslo.toml hold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic.
 - C: working decks from the run folders of `signoff sim signoff/raslo.toml startup` at each corner with first-order integration (tt and ff_cold) and second-order where it ran through (ss_cold, ss_hot, ff_hot), extracted core.
-- E: `signoff sim signoff/raslo.toml trim --corner tt --schematic --samples 0 --at mode=1`, schematic, no mismatch.
+- clean-clone run: the run folders of the `.ci/run` named above, extracted core.
 - F: `signoff sim signoff/raslo.toml bgloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at charge=1`, extracted core.
 
 The figures of the first release's other rows (trim over 30 samples,
@@ -236,8 +239,9 @@ of 4b97d83. Its sign-off of signoff/raslo.toml had not ended when this was
 written, and its start-up testbench runs for about 15 CPU minutes a corner
 with first-order integration, so that run takes well over the 25 minutes
 aimed at for CI on 8 cores. The open items in `signoff/pending` are the slew
-path (1 ns load edges, a stretch row) and the model's modes (the Verilog-A
-model has no MODE pin yet). The crossings were not run again after the last
+path (1 ns load edges, a stretch row), the model's modes (the Verilog-A
+model has no MODE pin yet) and the trim prediction in 1.0 V mode (0.980 mV
+against 0.5 mV). The crossings were not run again after the last
 changes (RASLO crossings document).
 
 The design review of the plan and its fixes are in the RASLO design review,
