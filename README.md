@@ -111,13 +111,14 @@ runs of this change (the command of each is given once below the table):
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Gain margin at 0, 0.1 and 10 mA, 1.0 V mode (gain_margin_1v0) | at least 6 dB | 9.32 dB worst, ff_cold | A |
-| Phase margin at 0, 0.1 and 10 mA, 1.0 V mode (phase_margin_1v0) | at least 45 deg | 89.1 deg worst, ff_hot | A |
-| PSRR at 100 kHz, 1.0 V mode (psrr_100k_1v0) | at least 25 dB | 50.7 dB worst | A |
-| Noise, 10 kHz to 1 MHz, 1.0 V mode (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms tt, 25.2 worst | A |
+| Gain margin at 0, 0.1 and 10 mA, 1.0 V mode (gain_margin_1v0) | at least 6 dB | 9.32 dB worst, ff_cold | clean-clone run |
+| Phase margin at 0, 0.1 and 10 mA, 1.0 V mode (phase_margin_1v0) | at least 45 deg | 89.1 deg worst, ff_hot | clean-clone run |
+| PSRR at 100 kHz, 1.0 V mode (psrr_100k_1v0) | at least 25 dB | 50.7 dB worst | clean-clone run |
+| Noise, 10 kHz to 1 MHz, 1.0 V mode (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms tt, 25.2 worst, ss_hot | clean-clone run |
 | 1 us load steps, 1.0 V mode (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9708 V ff_hot, 1.0423 V ss_hot | A |
-| Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | A |
+| Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | clean-clone run |
 | Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 15.5 mV worst, ff_hot, no load (14.6 mV in 1.0 V mode) | B |
+| Highest output on VIN ramps, 1.0 V mode (ramp_overshoot_1v0) | at most 1.05 V | 1.0022 V tt, 1.0085 V ss_hot (three corners read) | clean-clone run |
 | Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | C |
 | Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0175 V tt | C |
 | Output after trim, 30 samples, 1.2 V mode (trim, trimmed_output) | 1.194 to 1.206 V | 1.1978 to 1.2025 V (before trim 1.1855 to 1.2286 V) | clean-clone run |
