@@ -115,23 +115,21 @@ runs of this change (the command of each is given once below the table):
 | Phase margin at 0, 0.1 and 10 mA, 1.0 V mode (phase_margin_1v0) | at least 45 deg | 89.1 deg worst, ff_hot | clean-clone run |
 | PSRR at 100 kHz, 1.0 V mode (psrr_100k_1v0) | at least 25 dB | 50.7 dB worst | clean-clone run |
 | Noise, 10 kHz to 1 MHz, 1.0 V mode (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms tt, 25.2 worst, ss_hot | clean-clone run |
-| 1 us load steps, 1.0 V mode (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9708 V ff_hot, 1.0423 V ss_hot | A |
+| 1 us load steps, 1.0 V mode (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9708 V ff_hot, 1.0423 V ss_hot | clean-clone run |
 | Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | clean-clone run |
-| Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 15.5 mV worst, ff_hot, no load (14.6 mV in 1.0 V mode) | B |
-| Highest output on VIN ramps, 1.0 V mode (ramp_overshoot_1v0) | at most 1.05 V | 1.0022 V tt, 1.0085 V ss_hot (three corners read) | clean-clone run |
+| Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 10.2 mV tt, 15.4 mV worst, ff_hot, no load | clean-clone run |
+| Highest output on VIN ramps, 1.0 V mode (ramp_overshoot_1v0) | at most 1.05 V | 1.0028 V tt, 1.0110 V ss_hot | clean-clone run |
 | Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | C |
 | Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0175 V tt | C |
 | Output after trim, 30 samples, 1.2 V mode (trim, trimmed_output) | 1.194 to 1.206 V | 1.1978 to 1.2025 V (before trim 1.1855 to 1.2286 V) | clean-clone run |
 | Output after trim, 30 samples, 1.0 V mode (trimmed_output_1v0) | 0.995 to 1.005 V | 0.9985 to 1.0017 V, no miss | clean-clone run |
 | Trim prediction error, 30 samples (trim_prediction, trim_prediction_1v0) | at most 0.5 mV | 0.082 mV in 1.2 V mode, 0.980 mV in 1.0 V mode (unmet, open item) | clean-clone run |
 | Output at the 1.0 V code over supply, load and temperature (regulation_low_1v0, regulation_high_1v0) | 0.98 to 1.02 V | 0.9971 to 1.0022 V | clean-clone run |
-| Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 68.4 deg worst, ss_cold | F |
+| Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 73.2 deg tt, 68.4 deg worst, ss_cold | clean-clone run |
 
 - A: `signoff sim signoff/raslo.toml loopgain loadstep noise psrr quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic (before the last changes of enable_shifter, which the loop does not see in these testbenches).
-- B: `signoff sim signoff/raslo.toml hold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic.
 - C: working decks from the run folders of `signoff sim signoff/raslo.toml startup` at each corner with first-order integration (tt and ff_cold) and second-order where it ran through (ss_cold, ss_hot, ff_hot), extracted core.
 - clean-clone run: the run folders of the `.ci/run` named above, extracted core.
-- F: `signoff sim signoff/raslo.toml bgloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at charge=1`, extracted core.
 
 The figures of the first release's other rows (trim over 30 samples,
 regulation, model agreement, logic and flow) are in the RASLO datasheet with
