@@ -106,8 +106,7 @@ block from its schematic.
 | Mode change with EN high at 0 and 10 mA, lowest and highest (modechange, own) | 0.95 to 1.26 V | 0.9979 and 1.2034 V | 0.9861 V ff_cold, 1.2100 V ss_hot | extracted core |
 | Mode change, settled within 1% (modechange, own) | at most 100 us | 0.82 us | 1.22 us, ss_hot | extracted core |
 
-Rows of the 1.0 V mode, the fast charge and the mode change, from working
-runs of this change (the command of each is given once below the table):
+Rows of the 1.0 V mode and the trim, from the same clean-clone run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -119,16 +118,15 @@ runs of this change (the command of each is given once below the table):
 | Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | clean-clone run |
 | Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 10.2 mV tt, 15.4 mV worst, ff_hot, no load | clean-clone run |
 | Highest output on VIN ramps, 1.0 V mode (ramp_overshoot_1v0) | at most 1.05 V | 1.0028 V tt, 1.0110 V ss_hot | clean-clone run |
-| Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | C |
-| Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0175 V tt | C |
+| Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | clean-clone run |
+| Output at code 8 under 10 mA, 1.0 V mode (function_typical_1v0, function_corners_1v0) | 0.995 to 1.005 V (tt), 0.97 to 1.03 V | 1.0017 V tt, 0.9978 V ff_cold to 1.0079 V ss_hot | clean-clone run |
+| Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0278 V ss_hot, 1.0135 V ss_cold (the other corners had not ended when this was written; 1.0175 V at tt in a working deck) | clean-clone run |
 | Output after trim, 30 samples, 1.2 V mode (trim, trimmed_output) | 1.194 to 1.206 V | 1.1978 to 1.2025 V (before trim 1.1855 to 1.2286 V) | clean-clone run |
 | Output after trim, 30 samples, 1.0 V mode (trimmed_output_1v0) | 0.995 to 1.005 V | 0.9985 to 1.0017 V, no miss | clean-clone run |
 | Trim prediction error, 30 samples (trim_prediction, trim_prediction_1v0) | at most 0.5 mV | 0.082 mV in 1.2 V mode, 0.980 mV in 1.0 V mode (unmet, open item) | clean-clone run |
 | Output at the 1.0 V code over supply, load and temperature (regulation_low_1v0, regulation_high_1v0) | 0.98 to 1.02 V | 0.9971 to 1.0022 V | clean-clone run |
 | Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 73.2 deg tt, 68.4 deg worst, ss_cold | clean-clone run |
 
-- A: `signoff sim signoff/raslo.toml loopgain loadstep noise psrr quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1`, schematic (before the last changes of enable_shifter, which the loop does not see in these testbenches).
-- C: working decks from the run folders of `signoff sim signoff/raslo.toml startup` at each corner with first-order integration (tt and ff_cold) and second-order where it ran through (ss_cold, ss_hot, ff_hot), extracted core.
 - clean-clone run: the run folders of the `.ci/run` named above, extracted core.
 
 The figures of the first release's other rows (trim over 30 samples,
