@@ -67,16 +67,14 @@ and must stay 0 in a design.
 
 ## Results
 
-The figures of the 1.2 V mode below come from the run of `.ci/run` on a clean
-clone of commit 4b97d83 (8 cores, empty HOME), read from its run folders
-while its sign-off of signoff/raslo.toml was still under way, at the corners
-of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and
-85 C, wcs passives and npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs).
-The trim, regulation and model rows and every row of the 1.0 V mode had not
-been reached when this README was written, so their figures are those of the
-working runs named in the second table, each `signoff sim` of one testbench
-on the same circuits. The last line of that sign-off, and its time, are the
-verdict (see Status). The Worst column gives the worst corner.
+The figures below come from the run of `.ci/run` on a clean clone of commit
+4b97d83 (8 cores, empty HOME), read from its run folders while its sign-off
+of signoff/raslo.toml was still under way (the commits after it change only
+documents and the open items), at the corners of the specification: tt
+(2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs passives and
+npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The last line of that
+sign-off, its planted faults and its time had not been reached when this was
+written (see Status). The Worst column gives the worst corner.
 
 "Extracted core" means the whole regulator as transistors, with the bandgap
 core and the reference filter from their extracted layouts and every other
