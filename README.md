@@ -235,8 +235,12 @@ written, and its start-up testbench runs for about 15 CPU minutes a corner
 with first-order integration, so that run takes well over the 25 minutes
 aimed at for CI on 8 cores. The open items in `signoff/pending` are the slew
 path (1 ns load edges, a stretch row), the model's modes (the Verilog-A
-model has no MODE pin yet) and the trim prediction in 1.0 V mode (0.980 mV
-against 0.5 mV). The crossings were not run again after the last
+model has no MODE pin yet), the trim prediction in 1.0 V mode (0.980 mV
+against 0.5 mV), and the regulation rows over mismatch, whose operating point
+failed at one of 30 runs (sample 2, tt, 85 C). That run of `.ci/run` took
+3639 s and its sign-off of signoff/raslo.toml ended SIGNOFF FAIL on these
+three rows, which are now open items; its three planted faults were caught.
+The crossings were not run again after the last
 changes (RASLO crossings document).
 
 The design review of the plan and its fixes are in the RASLO design review,
