@@ -396,9 +396,9 @@ time constant of about 9 us, and when the switch opens VREFF is within
 0.007% of the tap and moves by about 0.1 mV. VOUT is within 1% of its final
 value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises (startup
 testbench in the clean-clone run named in the README), and 0.128 to
-0.191 ms in 1.0 V mode (working runs named there). From EN until
-ON rises the pass device is held off and VOUT stays within 15.5 mV of 0 V
-(hold testbench, ff_hot, no load, schematic).
+0.191 ms in 1.0 V mode (same run). From EN until
+ON rises the pass device is held off and VOUT stays within 15.4 mV of 0 V
+(hold testbench, ff_hot, no load, in the clean-clone run named in the README).
 
 .. image:: datasheet_startup.png
    :width: 70%
@@ -480,7 +480,7 @@ Decoupling
   analog rail. Its ripple is rejected by 44.5 dB or more at 100 kHz and
   31.6 dB or more at 1 MHz over the five corners in 1.2 V mode (psrr
   testbench, 10 mA, in the clean-clone run named in the README), and by
-  50.7 dB or more at 100 kHz in 1.0 V mode (working run A of the README). The testbenches feed VIN through 0.5 Ohm.
+  50.7 dB or more at 100 kHz in 1.0 V mode (same run). The testbenches feed VIN through 0.5 Ohm.
 
 VDDD domain
   EN, MODE and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
