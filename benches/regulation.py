@@ -3,7 +3,12 @@
 from raslo import bench, trim
 
 SUPPLIES = (2.25, 2.5, 2.75)
-LOADS = ("0.1m", "10m")
+LOADS = (0.1e-3, 10e-3)
+
+
+def points():
+    """Every supply at the light load, then back down at the heavy load, so that the path never jumps."""
+    return [(supply, LOADS[0]) for supply in SUPPLIES] + [(supply, LOADS[1]) for supply in reversed(SUPPLIES)]
 
 
 def main():
@@ -11,12 +16,8 @@ def main():
     mode = bench.output_mode()
     centre = bench.operating_point(setting, "centre", 2.5, "1m", trim.CENTRE, ("v(vout)",), temperature=27)
     choice = trim.choose(centre["v(vout)"], mode=mode)
-    outputs = []
-    for supply in SUPPLIES:
-        for load in LOADS:
-            point = bench.operating_point(setting, f"vin{supply}_load{load}", supply, load, choice.code, ("v(vout)",),
-                                          mode=mode)
-            outputs.append(point["v(vout)"])
+    outputs = [point["v(vout)"] for point in bench.operating_points(setting, "held", points(), choice.code, ("v(vout)",),
+                                                                      mode=mode)]
     print(f"code = {choice.code}")
     print(f"vout_min_v = {min(outputs):.6f}")
     print(f"vout_max_v = {max(outputs):.6f}")
