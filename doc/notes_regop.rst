@@ -133,3 +133,11 @@ CPU time before and after
   check above, 36 runs on two workers took 893 s of CPU in all, about 25 s a
   run with signoff's own work, against about 75 s a run in the clean-clone
   run.
+
+Nodesets from the centre point did not help
+  We tried to start the held path from the centre's solution, with a
+  nodeset on each of its 648 plain nodes (tt, 85 C, sample 1, scratch run).
+  Plain Newton still failed in its 100 iterations, since the internal nodes
+  of the kit's devices cannot be given a nodeset, and gmin stepping ran as
+  before (1455 iterations for the whole path, 18.6 s). The held path
+  therefore starts from scratch, like the centre point.
