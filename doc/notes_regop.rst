@@ -114,6 +114,11 @@ One sweep for the six held points
   point of the clean-clone run, so the decks set ``.option noopiter``, which
   saves about 100 iterations an op.
 
+  The centre point stays a run of its own. The code of the held points
+  comes from its reading, it runs at 27 C rather than the run's
+  temperature, and a second op in the same session would start from
+  scratch anyway.
+
 CPU time before and after
   Measured with /usr/bin/time around ``python3 benches/regulation.py``, one
   run at a time, on the clean-clone run's header and cells:
