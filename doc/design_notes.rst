@@ -850,3 +850,52 @@ The regulator never turned on at sf_bcs_hot
   16 um wide instead of 4 um, and ON rises 97 us after EN there (``signoff
   sim benches/crossings.toml hold --corner sf_bcs_hot --samples 0``, 15.0
   and 8.9 mV before the soft start at 0 and 0.1 mA).
+
+Second-order integration tried again
+  We tried once more to bring the start-up testbench back to second order,
+  because first order sets the CI time (about 1000 to 1230 s a run in the
+  clean-clone run of 4b97d83). A copy of its first enable at 10 mA, tt,
+  reproduces the stop in 18 s: at second order the run stops at 130.27 us
+  in xdut.xbgc.x85, a unit on vbe_b. That is 20 ns after the fast-charge
+  switch closes. Its gate rises within 0.2 ns, VTAP falls from 0.58 to
+  0.01 V within 1 ns, and VBG sags from 1.045 to 0.93 V as the upper tap
+  leg charges VREFF. First order runs the copy through in 76 s (7194
+  accepted and 5151 rejected steps), second order in about 20 s (1376 and
+  568) wherever it runs through.
+
+  In that copy the stop went away with any of these: qco, rci, gamm or
+  hrcf set to zero in a scratch copy of the kit's npn13G2 model (for the
+  test only, the project uses the kit's model), pivrel=0.1, abstol of
+  1e-14 or 1e-15, or a 1 to 100 pF load on the switch's gate. An abstol of
+  1e-9 stopped at 0.76 us, the sign-off's 1e-10 at 126.8 us and KLU at
+  25.8 us. So we ran the whole testbench at second order at the five
+  corners in both modes, from copies of the run folders of the clean-clone
+  run:
+
+  =========================  ==============  =====================================
+  Options at second order    Runs that ended  Stops
+  =========================  ==============  =====================================
+  as now, without maxord=1   6 of 10          ff_cold and tt, both modes
+  kit model with qco=0       4 of 5           ff_cold, 1.0 V mode (stopped early)
+  abstol=1e-14               7 of 10          ff_cold, both modes, and tt
+  pivrel=0.1                 0 of 3           ff_cold, both modes (stopped early)
+  =========================  ==============  =====================================
+
+  The stops fall at the switch's closing (four), at bandgap restarts after
+  a disable or the VDDD drop (four) and on the first VIN ramp (one). Where
+  second order ran through, the highest output agreed with first order
+  within 26 uV (ff_cold 1.197407 V against 1.197433 V). So every change
+  only moved the stop again, and none is a fix. The same symptom, switched
+  npn13G2 transients that stop with "timestep too small", is an open report
+  in the kit's public issue list ("Convergence issues in transient
+  simulation with switched HBT devices"). The testbenches keep first order,
+  and the CI time stays over its 25 minute target.
+
+Every operating point runs gmin stepping
+  Each operating point of the whole regulator takes dynamic gmin stepping,
+  about 2900 iterations and 11.5 s of CPU at tt (copy of the loopgain deck
+  at 10 mA). Plain Newton did not converge even with all 645 circuit nodes
+  set by .nodeset to the converged solution, nor with itl1=2000, pivrel=0.1,
+  abstol=1e-8, vntol=1e-4 or reltol=1e-3. ngspice solves the operating
+  point again before every AC or noise analysis, so an AC testbench costs
+  about 12 s of CPU for each op, ac or noise command it runs.
