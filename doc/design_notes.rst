@@ -872,14 +872,17 @@ Second-order integration tried again
   corners in both modes, from copies of the run folders of the clean-clone
   run:
 
-  =========================  ==============  =====================================
-  Options at second order    Runs that ended  Stops
-  =========================  ==============  =====================================
-  as now, without maxord=1   6 of 10          ff_cold and tt, both modes
-  kit model with qco=0       4 of 5           ff_cold, 1.0 V mode (stopped early)
-  abstol=1e-14               7 of 10          ff_cold, both modes, and tt
-  pivrel=0.1                 0 of 3           ff_cold, both modes (stopped early)
-  =========================  ==============  =====================================
+  ======================  =======  =======  ==============================
+  Options, second order   Started  Ended    Stopped
+  ======================  =======  =======  ==============================
+  as now, no maxord=1     10       8        ff_cold and tt, both modes
+  kit model with qco=0    5        0        ff_cold, 1.0 V mode
+  abstol=1e-14            10       10       ff_cold, both modes, and tt
+  pivrel=0.1              10       1        ff_cold, both modes
+  ======================  =======  =======  ==============================
+
+  Runs still going were ended by hand once their row showed a stop, so
+  the runs without a stop are not all shown to reach their end.
 
   The stops fall at the switch's closing (four), at bandgap restarts after
   a disable or the VDDD drop (four) and on the first VIN ramp (one). Where
