@@ -881,7 +881,7 @@ Second-order integration tried again
   pivrel=0.1              10       1        ff_cold, both modes
   ======================  =======  =======  ==============================
 
-  Runs still going were ended by hand once their row showed a stop, so
+  Runs still going were killed once their row showed a stop, so
   the runs without a stop are not all shown to reach their end.
 
   The stops fall at the switch's closing (four), at bandgap restarts after
