@@ -2,9 +2,12 @@
 .subckt feedback_ladder vout vfb vss short sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 
 * top leg, three equal segments of 4 kOhm
-XRtop1 vout top1 vss rppd w=2u l=30.683u $ 4.000 kOhm at tt with contacts, 2 um wide for flicker
-XRtop2 top1 top2 vss rppd w=2u l=30.683u $ 4.000 kOhm, one of three
-XRtop3 top2 vfb vss rppd w=2u l=30.683u $ 4.000 kOhm, shorted in 1.0 V mode
+* The 1.0 V output depends on the shorted segment against the other two, which the trim reading at
+* 1.2 V cannot see. At 2 um wide that mismatch alone moved the trimmed 1.0 V output by up to 0.78 mV
+* from its prediction, so every segment and R_fix are 6 um wide (a third of the spread).
+XRtop1 vout top1 vss rppd w=6u l=92.2225u $ 4.000 kOhm at tt with contacts, 6 um wide for matching
+XRtop2 top1 top2 vss rppd w=6u l=92.2225u $ 4.000 kOhm, one of three
+XRtop3 top2 vfb vss rppd w=6u l=92.2225u $ 4.000 kOhm, shorted in 1.0 V mode
 
 * R_top short
 * The segment next to VFB is shorted, where the source sits at 0.6 V and VIN gives 1.65 V of drive or more.
@@ -12,7 +15,7 @@ XRtop3 top2 vfb vss rppd w=2u l=30.683u $ 4.000 kOhm, shorted in 1.0 V mode
 XMshort top2 short vfb vss sg13_hv_nmos w=200u l=0.45u ng=20 as=60p ad=60p ps=212u pd=212u $ Ron 12.0 Ohm at tt, 7.3 to 20.7 Ohm over the corners
 
 * lower leg
-XRfix vfb n15 vss rppd w=2u l=87.390u $ 11.328 kOhm at tt, same width as the top leg for ratio tracking
+XRfix vfb n15 vss rppd w=6u l=261.6685u $ 11.328 kOhm at tt, same width as the top leg for ratio tracking
 
 * trim steps
 * Steps are wide so that contacts (4 Ohm of 96) barely change the ratio across

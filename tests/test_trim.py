@@ -1,7 +1,16 @@
 
+import re
+from pathlib import Path
+
 import pytest
 
 from raslo import trim
+
+LADDER = Path(__file__).resolve().parent.parent / "ip" / "feedback_ladder.sp"
+# rppd at tt: sheet, width offset (um) and the contact heads of both ends (Ohm um), as the kit's model gives them
+RPPD_SHEET = 260.0
+RPPD_WIDTH = 0.012
+RPPD_HEADS = 70.0
 
 
 def ladder_output(vreff, code, ron=trim.R_ON):
@@ -208,3 +217,35 @@ def test_leakage_raises_the_output_most_on_code_0():
     assert abs(shifts[2]) < 1e-6
     # at 27 C it is some 25 uV on code 0
     assert 0.6 * (trim.gain(0) - trim.gain(0, leak=None)) == pytest.approx(25e-6, abs=5e-6)
+
+
+def drawn():
+    """{instance: (w, l)} in um of the ladder's rppd resistors, as in its netlist."""
+    sizes = {}
+    for line in LADDER.read_text().splitlines():
+        match = re.match(r"(XR\w+)\s.*\brppd\s+w=([\d.]+)u\s+l=([\d.]+)u", line)
+        if match:
+            sizes[match[1]] = (float(match[2]), float(match[3]))
+    return sizes
+
+
+def rppd(width, length):
+    return RPPD_SHEET * length / (width + RPPD_WIDTH) + RPPD_HEADS / width
+
+
+def test_formula_constants_are_the_drawn_ladder():
+    sizes = drawn()
+    top = [sizes[f"XRtop{index}"] for index in (1, 2, 3)]
+    # the formula takes R_top as three equal segments, one of which is shorted
+    assert top[0] == top[1] == top[2]
+    assert 3 * trim.R_SHORTED == trim.R_TOP
+    assert rppd(*top[0]) == pytest.approx(trim.R_SHORTED, abs=0.1)
+    assert rppd(*sizes["XRfix"]) == pytest.approx(trim.R_FIX, abs=0.1)
+    steps = [sizes[f"XRstep{index}"] for index in range(16)]
+    assert len(set(steps)) == 1 and rppd(*steps[0]) == pytest.approx(trim.R_STEP, abs=0.01)
+
+
+def test_top_leg_and_fixed_leg_share_one_width():
+    # Equal widths give equal contact shares, so the 1.2 and 1.0 V ratios hold over the sheet corners.
+    sizes = drawn()
+    assert sizes["XRtop3"][0] == sizes["XRfix"][0]
