@@ -133,3 +133,9 @@ The gain margin is lowest at ff_cold, so loopgain ran there too
 figures are 9.36 dB in 1.0 V mode at 0.1 mA (9.32 dB with the 2 um ladder in
 the clean-clone run) and 10.89 dB in 1.2 V mode (10.86 dB), with phase
 margins of 89.99 degrees or more. The other corners were not rerun.
+
+The mode change and the model comparison were rerun at tt as well
+(``signoff sim signoff/raslo.toml modechange model --corner tt``). The mode
+change reads 0.99839 to 1.2034 V and settles in 0.817 us (0.99791 to
+1.2034 V and 0.816 us in the clean-clone run), and the model agrees with
+the transistors to 0.0147 mV with a step of 0.398%, as before.
