@@ -31,16 +31,20 @@ the ladder as probed gives each sample's VOUT over VFB to within 0.1 uV of
 output. The shift of VFB between the two operating points is at most
 2.6 uV of output.
 
-==============================  ===========  ============
-Part                            Worst        Sigma
-==============================  ===========  ============
-Shorted segment against R1+R2   0.778 mV     0.357 mV
-R_top against the bottom leg    0.341 mV     0.124 mV
-Bottom leg and leakage          0.059 mV     0.019 mV
-Ron of the short (11.8-12.4)    0.019 mV     0.007 mV
-VFB between the two points      0.003 mV     0.001 mV
-Total                           0.979 mV     0.389 mV
-==============================  ===========  ============
+==============================  ========  ========  ========  ========
+Part, 30 samples at tt          2 um wide           6 um wide
+------------------------------  ------------------  ------------------
+\                               Worst     Sigma     Worst     Sigma
+==============================  ========  ========  ========  ========
+Shorted segment against R1+R2   0.778 mV  0.357 mV  0.250 mV  0.118 mV
+R_top against the bottom leg    0.341 mV  0.124 mV  0.111 mV  0.039 mV
+Bottom leg and leakage          0.059 mV  0.019 mV  0.041 mV  0.015 mV
+Ron of the short (11.8-12.4)    0.019 mV  0.007 mV  0.019 mV  0.006 mV
+VFB between the two points      0.003 mV  0.001 mV  0.002 mV  0.001 mV
+Total                           0.979 mV  0.389 mV  0.316 mV  0.128 mV
+==============================  ========  ========  ========  ========
+
+The 6 um columns come from the run of the fix below, split the same way.
 
 At sample 23 the shorted segment reads 0.55% high against the mean of the
 other two, which alone gives -0.72 mV, and R_top reads 0.22% high against
@@ -56,9 +60,9 @@ that of the bottom leg, the 1.0 V prediction is off by about
 
     (2/15) (d3 - (d1 + d2)/2) + 0.1 ((d1 + d2 + d3)/3 - e)
 
-of the output. The reading puts every ratio error down to VREFF, which is
-exact in 1.2 V mode but not in 1.0 V mode, where R_top/R_bottom carries 0.4
-of the output instead of 0.5. The 2 um by 30.7 um segments have 0.21% sigma
+of the output. The reading puts every ratio error down to VREFF. That holds
+in 1.2 V mode, but in 1.0 V mode a relative change of R_top over R_bottom
+moves the output by 0.4 of its size instead of 0.5. The 2 um by 30.7 um segments have 0.21% sigma
 each in the kit's rppd model (1.5%um on the sheet, 0.01 um^1.5 on width
 and length), so the first part alone has about 0.35 mV sigma. The Ron of
 the short, its mismatch, the leakage law and the formula each stay below
@@ -69,7 +73,7 @@ not 0, so every rppd sits one sigma high on average. The three equal
 segments share that shift, and the top leg against R_fix gave a mean of
 -0.057 mV over the 30 samples.
 
-Fix: wider R_top segments and R_fix
+Fix, the first attempt: wider R_top segments and R_fix
   The three R_top segments are now 6 um by 92.2225 um and R_fix 6 um by
   261.6685 um (4.000 and 11.328 kOhm at tt, as before), three times as wide
   and long, so their mismatch is about a third. R_fix keeps the width of
