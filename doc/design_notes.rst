@@ -513,13 +513,40 @@ Trim prediction in 1.0 V mode off by up to 1 mV
   Over the 30 mismatch samples the trimmed output in 1.0 V mode differed
   from the trim procedure's prediction by up to 0.980 mV, against 0.082 mV
   in 1.2 V mode and our own row's 0.5 mV (trim testbench in the clean-clone
-  run of ``.ci/run`` on 4b97d83). Every sample still trimmed to 0.9985 to
-  1.0017 V, inside the 0.5% of the output. The prediction takes VREFF from
-  the reading in 1.2 V mode, where the whole of R_top counts, and the 1.0 V
-  ratio uses only two of its three segments, so a mismatch of the shorted
-  segment against the other two moves the 1.0 V output without showing in
-  the reading. This is the likely cause and was not checked further. The
-  row trim_prediction_1v0 stays open.
+  run of ``.ci/run`` on 4b97d83, worst at sample 23). Every sample still
+  trimmed to 0.9985 to 1.0017 V. We split each sample's error by putting the
+  probed ladder into the formula one part at a time, in copies of the run
+  folders' decks (same seed, so the same mismatch draws). The parts add up
+  to the simulated error.
+
+  ==============================  ==================  ==================
+  Part, 30 samples at tt          2 um, worst/sigma   6 um, worst/sigma
+  ==============================  ==================  ==================
+  Shorted segment against R1+R2   0.778 / 0.357 mV    0.250 / 0.118 mV
+  R_top against the bottom leg    0.341 / 0.124 mV    0.111 / 0.039 mV
+  Bottom leg and leakage          0.059 / 0.019 mV    0.041 / 0.015 mV
+  Ron of the short (11.8-12.4)    0.019 / 0.007 mV    0.019 / 0.006 mV
+  Total                           0.979 / 0.389 mV    0.316 / 0.128 mV
+  ==============================  ==================  ==================
+
+  The reading at code 8 puts every ratio error down to VREFF. That holds in
+  1.2 V mode, but the 1.0 V ratio uses two of the three segments, and a
+  change of R_top over the bottom leg moves the 1.0 V output by 0.4 of its
+  size instead of 0.5. The 2 um by 30.7 um segments had 0.21% sigma each in
+  the kit's rppd model, so resistor mismatch was the cause. The formula
+  itself reads 0.0022 mV without mismatch.
+
+  Fix (first attempt): the three R_top segments are 6 um by 92.2225 um and
+  R_fix 6 um by 261.6685 um, the same 4.000 and 11.328 kOhm at tt, so the
+  formula's constants are unchanged. R_fix keeps the segments' width so that
+  the contact heads are the same share of both legs. ``signoff sim
+  signoff/raslo.toml trim --corner tt --at mode=1 --samples 30`` reads 0.0017
+  to 0.3161 mV (trimmed 0.99872 to 1.0016 V, no miss), and 0 to 0.0458 mV in
+  1.2 V mode. The ladder's capacitance to the substrate grows from about
+  43 fF to 320 fF, some 105 fF of it at VFB, a pole near 250 MHz. At tt in
+  both modes (loopgain, psrr and noise) no figure moved by more than 0.5 dB
+  or 0.25 degree. The gain margin at ff_cold, 0.1 mA, went from 9.32 to
+  9.36 dB in 1.0 V mode.
 
 Mode level shifter
 ~~~~~~~~~~~~~~~~~~
@@ -850,6 +877,31 @@ The regulator never turned on at sf_bcs_hot
   16 um wide instead of 4 um, and ON rises 97 us after EN there (``signoff
   sim benches/crossings.toml hold --corner sf_bcs_hot --samples 0``, 15.0
   and 8.9 mV before the soft start at 0 and 0.1 mA).
+
+Regulation operating point held by its forcing source
+  In the clean-clone run of 4b97d83 the point at 2.5 V and 10 mA of
+  mismatch sample 2 (tt, 85 C) carried 131 uA in the testbench's 0 V source
+  from the latch output to VIN, and the retry from the running state's
+  nodeset stopped with "timestep too small". Plain Newton, gmin stepping
+  and source stepping had failed, and ngspice had returned the last point of
+  its 10 us transient fallback as the operating point. There the set delay
+  was still at 0.031 V, so the latch was held reset and the source fought
+  it, with VREFF at 0.21 V and VOUT at 0.43 V. The circuit has one DC state
+  with EN and READY high: with Q low, ONB holds VREFF down, so the delay
+  charges in any case, and once ARMED is high Q is no longer reset. The
+  fault was in how the testbench solved the point, and enable_shifter is
+  unchanged. A second 0 V source now holds the delay node at VIN, checked
+  against the same 10 nA, and ngspice's note "Transient op started" counts
+  as a failure, so such a point is solved again from the running state's
+  design values. Holding both nodes alone was not enough: with gmin
+  stepping off, the fallback returned VOUT = 0.4257 V with 20 and 103 pA in
+  the two sources. ``signoff sim signoff/raslo.toml regulation --corner tt
+  --samples 10 --at temp=-40,27,85`` then ran all 36 runs without a retry,
+  sample 2 at 85 C reading 1.203964 to 1.204594 V at code 6, and the
+  readings that ran before agree to the printed 1 uV. The six held points
+  of each run are now one DC sweep along a path of steps of at most 50 mV
+  and 0.5 mA, each step starting from the one before, which cut a run from
+  59 to 12 to 20 s of CPU.
 
 Second-order integration tried again
   We tried once more to bring the start-up testbench back to second order,
