@@ -936,6 +936,15 @@ Second-order integration tried again
   Runs still going were killed once their row showed a stop, so
   the runs without a stop are not all shown to reach their end.
 
+  Most stops follow fast edges: the switch's gate rises in 0.2 ns and the
+  bandgap's off clamps empty the core in about 12 ns. So we slowed both in
+  copies of the cell netlists, 1 MOhm and 1 pF on the bandgap amplifier's
+  enable input and 20 pF on the switch's gate (a 0.7 us ramp), and ran the
+  four stopping runs again at second order. tt ran through in both modes,
+  but ff_cold stopped 1.5 us after ON rose, while the switch was still
+  closing, and again at the next closing (0.64 ms). Slower edges did not
+  remove the stop, so they were not built.
+
   The stops fall at the switch's closing (four), at bandgap restarts after
   a disable or the VDDD drop (four) and on the first VIN ramp (one). Where
   second order ran through, the highest output agreed with first order
