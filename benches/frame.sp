@@ -1,6 +1,10 @@
 * Regulator under test at trim code 8, with its VCO load
 .param iload=10m code3=1 code2=0 code1=0 code0=0 mode=0
 
+* Plain Newton never finds the regulator's operating point, even from nodesets of every node, so
+* the operating point goes straight to gmin stepping (1695 instead of 2884 iterations at tt).
+.option noopiter
+
 * mode pin, high for 1.0 V
 Vmode pinmode 0 {vddd*mode}
 Rmode pinmode mode 1k

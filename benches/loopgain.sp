@@ -6,6 +6,9 @@ RASLO loop gain
 .include vco_model.sp
 .param iload=10m mode=0
 
+* straight to gmin stepping, as in frame.sp
+.option noopiter
+
 * Supplies and pins
 vground vss 0 dc 0
 vsupply supply vss dc {vdd}
