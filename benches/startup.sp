@@ -84,7 +84,7 @@ print t_charge_us vreff_release_error_pct vreff_step_mv
 * curve for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata startup_10ma.txt v(vout)
+wrdata startup_10ma.txt v(vout) v(xdut.vreff)
 
 * 0.1 mA, every case
 alterparam iload=0.1m
@@ -127,7 +127,7 @@ let pick = (time gt (t0 + 3 * seg)) * (time lt (t0 + 4 * seg))
 let glitch_on_min_v = vecmin(v(xdut.on) * pick + v(vin) * (1 - pick))
 let glitch_chargeb_min_v = vecmin(v(xdut.chargeb) * pick + v(vin) * (1 - pick))
 print glitch_on_min_v glitch_chargeb_min_v
-wrdata startup_100ua.txt v(vout)
+wrdata startup_100ua.txt v(vout) v(xdut.vreff)
 
 * no load, first enable
 alterparam iload=0
