@@ -53,12 +53,22 @@ pictures: doc/bandgap_core_layout.png doc/ref_filter_layout.png
 doc/%_layout.png: build/layout/%.gds scripts/render_layout.py
 	$(LAYOUT_PYTHON) scripts/render_layout.py $< $@
 
-# datasheet curves from the typical runs of the testbenches
-PLOT_BENCHES = noise psrr loopgain startup loadstep model
+# datasheet curves from the typical runs of the testbenches, in both output modes
+# Each bench keeps its own run folder, so a curve is drawn again without rerunning the 20 minute
+# start-up bench while its inputs are unchanged.
+PLOT_BENCHES = noise psrr loopgain startup loadstep model modechange trim
+PLOT_RUNS = $(PLOT_BENCHES:%=build/plots/%/spec/values.csv)
+PLOT_INPUTS = signoff/raslo.toml signoff/raslo.limits.toml $(wildcard ip/*.sp benches/*.sp benches/*.py raslo/*.py) \
+	build/model/raslo.osdi build/layout/ref_filter.gds build/extracted/bandgap_core_isothermal.spice
 
-plots: all pictures
-	signoff sim signoff/raslo.toml $(PLOT_BENCHES) --corner tt -j 3 --out build/plots/runs
-	$(PYTHON) -m pip install --quiet matplotlib && PYTHONPATH=. $(PYTHON) scripts/plots.py build/plots/runs doc
+plots: all pictures $(PLOT_RUNS)
+	$(PYTHON) -m pip install --quiet matplotlib && PYTHONPATH=. $(PYTHON) scripts/plots.py build/plots doc
+
+# signoff sim exits non-zero on a missed row as well as on a failed run. The curves of a missed row are
+# still drawn, and scripts/plots.py stops on any curve or figure that a failed run left out.
+build/plots/%/spec/values.csv: $(PLOT_INPUTS)
+	signoff sim signoff/raslo.toml $* --corner tt -j $(JOBS) --out build/plots/$* || \
+		echo "plots: signoff sim $* exited $$?, see above; remove build/plots/$* to run it again"
 
 # refresh the committed copy that the testbenches simulate
 netlist: logic

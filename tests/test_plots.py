@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,9 @@ from raslo.runs import RunError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+CONFIG = CASES / "plots_config.toml"
 LOOP = ["frequency", "loop_db", "loop_phase"]
+TRIM = ["vout_centre_v", "code", "vout_predicted_v", "vout_trimmed_v"]
 
 
 def load(name):
@@ -81,9 +84,164 @@ def test_missing_or_repeated_figure_fails(tmp_path):
 
 
 def test_plot_script_without_runs_exits_non_zero(tmp_path, capsys):
-    assert plots.main([str(tmp_path / "runs"), str(tmp_path / "doc")]) == 1
+    assert plots.main([str(tmp_path / "runs"), str(tmp_path / "doc"), f"--config={CONFIG}"]) == 1
     assert "noise_density.txt" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+# run folders of both modes
+
+def test_runs_are_named_as_signoff_names_them():
+    case = (("iload", "0.01"), ("mode", "1"))
+    assert plots.case_folder(case) == "tt_iload_0.01_mode_1"
+    assert plots.case_where(case) == "tt iload=0.01 mode=1"
+    assert plots.case_folder(()) == "tt"
+    assert plots.run_file("runs", "noise", (("mode", "1"),), "noise_density.txt") == \
+        Path("runs/noise/spec/noise/tt_mode_1/noise_density.txt")
+
+
+def test_limits_come_from_the_configuration_and_its_include():
+    limits = plots.read_limits(CONFIG, plots.LIMIT_ROWS)
+    assert limits["startup_fast"] == (None, 0.5)
+    assert limits["mode_change_low"] == (0.95, None)
+    assert limits["trimmed_output"] == (1.194, 1.206)
+    assert limits["trimmed_output_1v0"] == (0.995, 1.005)
+    assert limits["load_step_high_1v0"] == (None, 1.05)
+
+
+def test_missing_limit_fails(tmp_path):
+    with pytest.raises(RunError, match="no \\[\\[spec\\]\\] row psrr_100k"):
+        plots.read_limits(CONFIG, ["startup_fast", "psrr_100k"])
+    with pytest.raises(RunError, match="No such file"):
+        plots.read_limits(tmp_path / "raslo.toml", ["startup_fast"])
+
+
+def test_startup_keeps_the_first_enable(tmp_path):
+    for load in ("10ma", "100ua"):
+        place(tmp_path, "startup", (("mode", "1"),), f"startup_{load}.txt", CASES / "plots_startup.txt")
+    curves = plots.read_startup(tmp_path, (("mode", "1"),))
+    first = curves["100ua"]
+    assert first["time"][0] == pytest.approx(10e-6)
+    assert first["time"][-1] == pytest.approx(410e-6)
+    assert first["vout"][-1] == 1.204
+    assert first["vreff"][2] == 0.599
+    assert first["final"] == pytest.approx(1.202)
+
+
+def test_startup_without_vreff_fails(tmp_path):
+    path = place(tmp_path, "startup", (), "startup_10ma.txt")
+    path.write_text(" time v(vout)\n 0 0\n 1e-3 1.2\n")
+    with pytest.raises(plots.CurveError, match="columns time v\\(vout\\), expected"):
+        plots.read_startup(tmp_path, ())
+
+
+def test_trim_figures_are_read_from_the_command_log():
+    found = plots.read_printed(CASES / "plots_trim_command.txt", TRIM)
+    assert found == {"vout_centre_v": 1.2018, "code": 7.0, "vout_predicted_v": 0.99891, "vout_trimmed_v": 0.998912}
+
+
+def test_trim_figure_missing_or_printed_twice_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("vout_centre_v = 1.2\ncode = 7\n")
+    with pytest.raises(plots.CurveError, match="no vout_predicted_v, vout_trimmed_v"):
+        plots.read_printed(path, TRIM)
+    path.write_text("code = 7\ncode = 8\n")
+    with pytest.raises(plots.CurveError, match="code printed twice"):
+        plots.read_printed(path, ["code"])
+    path.write_text("code = seven\n")
+    with pytest.raises(plots.CurveError, match="code is not a number: seven"):
+        plots.read_printed(path, ["code"])
+
+
+def test_every_sample_of_a_mode_is_found(tmp_path):
+    for sample in range(1, 31):
+        for case in [(), (("mode", "1"),)]:
+            place(tmp_path, "trim", case, "command.log", CASES / "plots_trim_command.txt", sample)
+    found = plots.sample_runs(tmp_path, "trim", ())
+    assert list(found) == list(range(1, 31))
+    assert found[12].name == "tt_sample_12"
+    assert plots.sample_runs(tmp_path, "trim", (("mode", "1"),))[3].name == "tt_mode_1_sample_3"
+
+
+def test_missing_sample_fails(tmp_path):
+    for sample in range(1, 30):
+        place(tmp_path, "trim", (), "command.log", CASES / "plots_trim_command.txt", sample)
+    with pytest.raises(plots.CurveError, match="29 runs of tt with mismatch samples, expected 30"):
+        plots.sample_runs(tmp_path, "trim", ())
+
+
+def test_every_picture_is_drawn_small(tmp_path):
+    pytest.importorskip("matplotlib")
+    runs = fake_runs(tmp_path / "runs")
+    assert plots.main([str(runs), str(tmp_path / "doc"), f"--config={CONFIG}"]) == 0
+    for name in plots.PICTURES:
+        size = (tmp_path / "doc" / name).stat().st_size
+        assert 10_000 < size < 150_000, name
+
+
+def test_picture_without_a_mode_fails(tmp_path, capsys):
+    runs = fake_runs(tmp_path / "runs")
+    (runs / "psrr" / "spec" / "psrr" / "tt_mode_1" / "psrr_vin.txt").unlink()
+    assert plots.main([str(runs), str(tmp_path / "doc"), f"--config={CONFIG}"]) == 1
+    assert "tt_mode_1/psrr_vin.txt" in capsys.readouterr().err
+
+
+def place(runs, bench, case, name, source=None, sample=None):
+    folder = plots.case_folder(case) + (f"_sample_{sample}" if sample else "")
+    path = Path(runs) / bench / "spec" / bench / folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if source:
+        path.write_text(Path(source).read_text())
+    return path
+
+
+def curve(path, names, points):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.6e}" for value in point) + "\n"
+                                                    for point in points))
+
+
+def fake_runs(runs):
+    """A run folder for each bench with small curves, in the layout that make plots leaves."""
+    values = {}
+    modes = [((), ""), ((("mode", "1"),), "_1v0")]
+    decade = [10.0 ** (step / 4) for step in range(12, 28)]
+    for case, own in modes:
+        where = plots.case_where(case)
+        curve(place(runs, "noise", case, "noise_density.txt"), ["frequency", "onoise_spectrum"],
+              [(frequency, 40e-9 / (1 + frequency / 1e6)) for frequency in decade])
+        curve(place(runs, "psrr", case, "psrr_vin.txt"), ["frequency", "psrr_db"],
+              [(frequency, 80 - 10 * math.log10(frequency / 1e3)) for frequency in decade])
+        values.setdefault("noise", []).append(("noise_rms" + own, where, 25.0))
+        values.setdefault("psrr", []).append(("psrr_100k" + own, where, 60.0))
+        for load in ("0.01", "0.0001", "0"):
+            load_case = (("iload", load),) + case
+            place(runs, "loopgain", load_case, "loop_gain.txt", CASES / "plots_loop_gain.txt")
+            row = "phase_margin" + own if own or load != "0" else "phase_margin_no_load"
+            values.setdefault("loopgain", []).append((row, plots.case_where(load_case), 95.0))
+        for load in ("10ma", "100ua"):
+            place(runs, "startup", case, f"startup_{load}.txt", CASES / "plots_startup.txt")
+        values.setdefault("startup", []).extend([("startup_fast" + own, where, 0.15),
+                                                 ("startup_fast_light" + own, where, 0.16)])
+        for sample in range(1, 31):
+            place(runs, "trim", case, "command.log", sample=sample).write_text(
+                f"vout_centre_v = {1.2 + (sample - 15) * 1e-3}\ncode = {8 + (sample - 15) // 4}\n"
+                f"vout_predicted_v = {1.2 - 0.2 * bool(own)}\nvout_trimmed_v = {1.2 - 0.2 * bool(own) + sample * 1e-5}\n")
+    for load in ("0", "0.01"):
+        case = (("iload", load),)
+        curve(place(runs, "modechange", case, "modechange.txt"), ["time", "v(vout)"],
+              [(step * 0.5e-6, 1.2 - 0.2 * (40 < step <= 440)) for step in range(841)])
+        values.setdefault("modechange", []).append(("mode_change_settle", plots.case_where(case), 1.2))
+    for case, own in modes:
+        for name in ("loadstep_100ua.txt", "loadstep_0ua.txt"):
+            curve(place(runs, "loadstep", case, name), ["time", "v(vout)"],
+                  [(step * 1e-6, 1.2 - 0.2 * bool(own)) for step in range(30)])
+    curve(place(runs, "model", (), "trim_codes.txt"), ["code", "vout_model", "vout_transistor"],
+          [(code, 1.17 + code * 4e-3, 1.17 + code * 4e-3 + 1e-5) for code in range(16)])
+    values["model"] = [("model_agreement", "tt", 0.02)]
+    for bench, rows in values.items():
+        text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},x,schematic\n" for row, where, value in rows)
+        (runs / bench / "spec" / "values.csv").write_text(text)
+    return runs
 
 
 # load-step edge record
