@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -41,8 +40,6 @@ LIMIT_ROWS = ["startup_fast", "mode_change_low", "mode_change_high", "trimmed_ou
 
 PICTURES = ["datasheet_noise.png", "datasheet_psrr.png", "datasheet_loop.png", "datasheet_startup.png",
             "datasheet_loadstep.png", "datasheet_trim.png", "datasheet_modechange.png", "datasheet_trimmed.png"]
-
-SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 
 
 class CurveError(RunError):
@@ -175,9 +172,9 @@ def sample_runs(folder, bench, case):
     stem = case_folder(case)
     found = {}
     for path in parent.glob(f"{stem}_sample_*"):
-        match = SAMPLE_FOLDER.search(path.name)
-        if match and path.name == f"{stem}_sample_{match[1]}":
-            found[int(match[1])] = path
+        number = path.name.removeprefix(f"{stem}_sample_")
+        if number.isdigit():
+            found[int(number)] = path
     if len(found) != TRIM_SAMPLES:
         raise CurveError(f"{parent}: {len(found)} runs of {stem} with mismatch samples, expected {TRIM_SAMPLES}")
     return dict(sorted(found.items()))
@@ -317,9 +314,14 @@ def draw(data, out):
             name = f"{mode['label']}, {label}"
             output.plot(time, curve["vout"], color=colour, linestyle=style, label=name)
             error.plot(time, [100 * (value / curve["final"] - 1) for value in curve["vout"]], color=colour,
-                       linestyle=style, label=f"{name}: {mode['settle_ms'][load]:.3f} ms")
+                       linestyle=style)
             reference.plot(time, curve["vreff"], color=colour, linestyle=style, label=name)
-    error.axhspan(-100 * SETTLE_BAND, 100 * SETTLE_BAND, color="0.5", alpha=0.15, label="within 1%")
+    error.axhspan(-100 * SETTLE_BAND, 100 * SETTLE_BAND, color="0.5", alpha=0.15)
+    settled = ["shaded: within 1% of the final value, reached after"]
+    settled += [f"{mode['settle_ms']['10ma']:.3f} ms at 10 mA and {mode['settle_ms']['100ua']:.3f} ms at 0.1 mA, "
+                f"{mode['label']}" for mode in modes]
+    error.text(0.98, 0.94, "\n".join(settled), transform=error.transAxes, ha="right", va="top", fontsize=7,
+               bbox={"facecolor": "white", "edgecolor": "0.8"})
     error.set_ylim(-4, 4)
     for axis in (output, error, reference):
         axis.axvline(limit_ms, color="C3", linewidth=0.8, linestyle="--")
@@ -329,7 +331,6 @@ def draw(data, out):
     output.set_title("Start-up from EN with the fast charge, first enable, 10 and 0.1 mA")
     output.legend(loc="center right", fontsize=7)
     error.set_ylabel("VOUT from final (%)")
-    error.legend(loc="upper right", fontsize=7, title="within 1% after", title_fontsize=7)
     reference.set_ylabel("VREFF (V)")
     reference.set_xlabel("time from EN (ms)")
     save(fig, "datasheet_startup.png", runs_named("startup", *mode_cases))
@@ -340,10 +341,10 @@ def draw(data, out):
     grid = fig.add_gridspec(2, 2)
     whole = fig.add_subplot(grid[0, :])
     edges = [fig.add_subplot(grid[1, 0]), fig.add_subplot(grid[1, 1])]
-    whole.axvspan(MODE_EDGES_S[0] * 1e6, MODE_EDGES_S[1] * 1e6, color="0.5", alpha=0.12, label="MODE high")
+    whole.axvspan(MODE_EDGES_S[0] * 1e6, MODE_EDGES_S[1] * 1e6, color="0.5", alpha=0.12, label="MODE high, 1.0 V")
     for (label, settle, curve), colour in zip(data["modechange"], colours):
         time = [value * 1e6 for value in curve["time"]]
-        whole.plot(time, curve["v(vout)"], color=colour, label=f"{label}: within 1% of the new level after {settle:.2f} us")
+        whole.plot(time, curve["v(vout)"], color=colour, label=f"{label}: within 1% of the new level in {settle:.2f} us")
         # The points around each edge are drawn in full and clipped by the axis, since the step before it is long.
         for axis, edge in zip(edges, MODE_EDGES_S):
             window(curve, ["time", "v(vout)"], edge + MODE_ZOOM_S[0], edge + MODE_ZOOM_S[1])
@@ -355,7 +356,7 @@ def draw(data, out):
         axis.set_ylabel("VOUT (V)")
     whole.set_xlabel("time (us)")
     whole.set_title(f"Output mode changed with EN high, limits {low:g} and {high:g} V")
-    whole.legend(loc="center right", fontsize=7)
+    whole.legend(loc="lower right", fontsize=7)
     for axis, title in zip(edges, ["MODE rises, 1.2 to 1.0 V", "MODE falls, 1.0 to 1.2 V"]):
         axis.set_xlim(MODE_ZOOM_S[0] * 1e6, MODE_ZOOM_S[1] * 1e6)
         axis.set_xlabel("time from the MODE edge (us)")
