@@ -40,3 +40,18 @@ The start-up curve ends before the 0.5 ms limit
   10 mA run stops after the first case. The curves end at 0.4 ms after EN,
   and the limit is drawn beyond them. Every curve is within 1% of its
   final value by 0.154 ms (startup testbench, tt, both modes and loads).
+
+A missed row stopped make before the last benches ran
+  The trim run exits 1 because trim_prediction_1v0 is missed (0.9796 mV
+  at sample 23 in 1.0 V mode, 6 of 30 samples over 0.5 mV, ``signoff sim
+  signoff/raslo.toml trim --corner tt -j 2 --out build/plots/trim``), a
+  row already listed as open. signoff sim gives the same exit status for a
+  missed row and for a failed run, so the run rule no longer stops there. It
+  prints the status and keeps the run, and scripts/plots.py stops on any
+  curve or figure that a failed run left out.
+
+The mode change curve has no MODE trace
+  The modechange bench saves VOUT, the latch source and the two DC levels
+  of the MODE pin, not the pin itself, and a wrdata of a vector that is not
+  saved would void the run. The curve marks the MODE edges at 20 and 220 us
+  from the bench's PWL instead.
