@@ -171,7 +171,7 @@ def test_missing_sample_fails(tmp_path):
 
 
 def test_every_picture_is_drawn_small(tmp_path):
-    pytest.importorskip("matplotlib")
+    # matplotlib is installed by CI, so a missing one fails here
     runs = fake_runs(tmp_path / "runs")
     assert plots.main([str(runs), str(tmp_path / "doc"), f"--config={CONFIG}"]) == 0
     from PIL import Image
