@@ -963,3 +963,19 @@ Every operating point runs gmin stepping
   abstol=1e-8, vntol=1e-4 or reltol=1e-3. ngspice solves the operating
   point again before every AC or noise analysis, so an AC testbench costs
   about 12 s of CPU for each op, ac or noise command it runs.
+
+Datasheet curves
+----------------
+
+A missed row stopped make before the last curves
+  ``make plots`` runs each testbench with ``signoff sim``, which exits
+  non-zero on a missed row as well as on a failed run, so the trim run's
+  missed trim_prediction_1v0 (before the wider ladder) stopped make. The
+  run rule now prints the status and keeps the run, and scripts/plots.py
+  stops on any curve or figure that a failed run left out.
+
+The mode change curve has no MODE trace
+  The modechange testbench saves VOUT, the latch source and the two DC
+  levels of the MODE pin, and a wrdata of a vector that is not saved would
+  void the run. The curve marks the MODE edges at 20 and 220 us from the
+  testbench's PWL instead.
