@@ -429,8 +429,14 @@ below.
      - serious
      - The start-up, VIN ramp, quiescent and hold testbenches integrate
        with first order and the kit's default current tolerance (design
-       notes, Fast charge of the reference filter).
-     - startup, bgstart, quiescent and hold at every corner in both modes.
+       notes, Fast charge of the reference filter). The cause inside the
+       kit's npn13G2 model was not found: second order with other
+       tolerances, model terms or slower edges still stopped at ff_cold
+       and tt (design notes, Second-order integration tried again), so the
+       start-up runs stay at first order and CI stays over 25 minutes.
+     - startup, bgstart, quiescent and hold at every corner in both modes
+       (the sign-off run named in the README) and at the ten crossings
+       (RASLO crossings document).
    * - M7
      - The regulator never turned on at the crossing of sf transistors with
        bcs passives at 2.75 V and 85 C. The VREFF comparator's output only
