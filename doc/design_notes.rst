@@ -962,7 +962,12 @@ Every operating point runs gmin stepping
   set by .nodeset to the converged solution, nor with itl1=2000, pivrel=0.1,
   abstol=1e-8, vntol=1e-4 or reltol=1e-3. ngspice solves the operating
   point again before every AC or noise analysis, so an AC testbench costs
-  about 12 s of CPU for each op, ac or noise command it runs.
+  about 12 s of CPU for each op, ac or noise command it runs. Skipping the
+  plain Newton attempt (.option noopiter) took the same operating point in
+  1695 iterations and 7.3 s, so frame.sp and the loop-gain testbench now
+  set it. ``signoff sim signoff/raslo.toml noise psrr loopgain modechange
+  regulation --corner tt`` read the same figures as before to the printed
+  digits (noise 26.708 uVrms, PSRR 46.208 dB, gain margin 11.535 dB).
 
 Datasheet curves
 ----------------
