@@ -966,8 +966,9 @@ Every operating point runs gmin stepping
   plain Newton attempt (.option noopiter) took the same operating point in
   1695 iterations and 7.3 s, so frame.sp and the loop-gain testbench now
   set it. ``signoff sim signoff/raslo.toml noise psrr loopgain modechange
-  regulation --corner tt`` read the same figures as before to the printed
-  digits (noise 26.708 uVrms, PSRR 46.208 dB, gain margin 11.535 dB).
+  regulation --corner tt`` read the figures of the wider ladder's runs
+  without it to their two decimals (noise 26.71 uVrms, PSRR at 100 kHz
+  46.21 dB, gain margin 11.53 dB, phase margin 92.26 deg at 0.1 mA).
 
 Datasheet curves
 ----------------
