@@ -200,7 +200,7 @@ SIGNOFF OPEN means that every failing item is on the list of open items
 | `make pictures` | renders the two drawn cells into the PNG pictures in doc/ |
 | `make sim` | runs the start-up testbench at tt and prints its figures |
 | `make check` | the test command of CI: builds, runs the unit tests, then `signoff run` on every configuration in signoff/ |
-| `make plots` | runs the noise, psrr, loopgain, startup, loadstep, model, modechange and trim testbenches at tt, each in its own run folder under build/plots that is kept while its inputs are unchanged, and draws the datasheet's curves in both modes into doc/ (about 25 minutes from scratch, most of it the start-up testbench) |
+| `make plots` | runs the noise, psrr, loopgain, startup, loadstep, model, modechange and trim testbenches at tt, each in its own run folder under build/plots that is kept while its inputs are unchanged, and draws the datasheet's curves in both modes into doc/ (23 minutes from scratch with `make -j2 plots JOBS=2` on 8 cores shared with a crossings run, most of it the start-up testbench) |
 | `make records` | the model at 16 codes with its spectra from -40 to 85 C, and the load steps at edges from 1 ns to 1 us, written to doc/records_*.csv with their failures, outside CI (4 min 45 s on the same clone) |
 | `make crossings` | each block's shortest testbench at ten crossings of the specification's ranges (benches/crossings.toml), outside CI |
 
