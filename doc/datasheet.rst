@@ -31,10 +31,11 @@ wire loads.
 .. image:: datasheet_psrr.png
    :width: 48%
 
-The curves are made by ``make plots`` from the tt runs of the testbenches
-(``signoff sim signoff/raslo.toml noise psrr loopgain startup loadstep model
---corner tt -j 3 --out build/plots/runs``), on transistors with the core and
-the filter extracted, except where a curve says model.
+The curves are made by ``make plots``, which runs each testbench at tt with
+``signoff sim signoff/raslo.toml BENCH --corner tt -j 2 --out
+build/plots/BENCH`` and draws both output modes from the same run, on
+transistors with the core and the filter extracted, except where a curve
+says model. Each picture names its testbench and run folders.
 
 Pins
 ----
@@ -403,8 +404,10 @@ ON rises the pass device is held off and VOUT stays within 15.4 mV of 0 V
 .. image:: datasheet_startup.png
    :width: 70%
 
-The curve above is from the first release, whose start took about 1.3 ms
-through the 3 MOhm. It was not drawn again for the fast charge.
+In the curves above (``make plots``, tt) VOUT is within 1% of its final value
+0.153 ms after EN at 10 mA and at 0.1 mA in both modes, and VREFF reaches the
+tap through the switch, which opens about 100 us after ON rises. Each case of
+the testbench lasts 0.4 ms, so the curves end there.
 
 EN low turns the pass device off (its gate is pulled to VIN), holds VREFF at
 VSS, opens the fast-charge switch and stops the bandgap. VOUT then falls with
@@ -429,6 +432,12 @@ no load) and 1.2100 V (ss_hot) on the way (modechange testbench in the
 clean-clone run named in the README). No discharge path is needed: the divider and the
 bleed take the 42 pC of a 0.2 V step from 210 pF in about 0.5 us. The SoC
 should write the trim code of the new mode with MODE.
+
+.. image:: datasheet_modechange.png
+   :width: 70%
+
+At tt (``make plots``) VOUT reaches its new level within 1% in 0.82 us at no
+load and at 10 mA.
 
 Trim procedure
 --------------
