@@ -118,6 +118,9 @@ def loop(setting, source, resistors):
             f"Xlad vout vfb 0 0 {SELECTS} feedback_ladder", *selects, *WIRES,
             "Xvco vout 0 vco_model iload={iload}",
             "vinject vfb_amp vfb dc 0 ac 0", "iinject 0 vfb_amp dc 0 ac 0",
+            # At ff_cold gmin and source stepping failed without these, and the transient fallback left VOUT at 0.11 V.
+            ".nodeset v(vout)=1.2 v(vfb)=0.6 v(vfb_amp)=0.6 v(vgate)={vdd-0.6-50*iload}",
+            ".option noopiter",
             ".control", *TABLES,
             "op",
             "let vout_light_v = v(vout)", "let vin_light_v = v(vin)",
@@ -137,7 +140,7 @@ def loop(setting, source, resistors):
             "setplot previous",
             "wrdata amplifier_noise.txt inoise_spectrum",
             ".endc"]
-    found = bench.values(bench.run(deck, setting["dir"], "loop"))
+    found = bench.values(bench.settled(bench.run(deck, setting["dir"], "loop"), "loop"))
     light, heavy, supply_gain, vin_light = bench.wanted(found, "vout_light_v", "vout_heavy_v", "supply_gain_100k", "vin_light_v")
     folder = Path(setting["dir"])
 

@@ -903,6 +903,19 @@ Regulation operating point held by its forcing source
   and 0.5 mA, each step starting from the one before, which cut a run from
   59 to 12 to 20 s of CPU.
 
+Model testbench's loop block at a transient snapshot
+  In the clean-clone run of f5e1074 the model testbench failed at ff_cold,
+  "the loop block's output rises with load" (0.113 V at 1 mA, 1.197 V at
+  10 mA), so model_agreement and model_trim_step had no value there and the
+  planted ladder fault could not be judged. The loop block's operating point
+  at 1 mA had failed gmin and source stepping, and ngspice returned the end
+  of its 10 us transient fallback, before the error amplifier's filtered
+  tail had settled. The deck now starts from nodesets of VOUT, VFB and
+  VGATE, as the loop-gain testbench does, goes straight to gmin stepping,
+  and a transient fallback is a failure. ``signoff sim signoff/raslo.toml
+  model`` at the five corners then met both rows (0.0012 to 0.885 mV, steps
+  0.3954 to 0.4013%).
+
 Second-order integration tried again
   We tried once more to bring the start-up testbench back to second order,
   because first order sets the CI time (about 1000 to 1230 s a run in the
