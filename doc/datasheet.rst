@@ -539,7 +539,7 @@ Drawn core
 ----------
 
 The bandgap core (8277.7 um2, 150.0 by 55.2 um) and the reference filter
-(30294 um2, 218.1 by 138.9 um) are drawn from the kit's PCells and pass the
+(31127 um2, 224.1 by 138.9 um) are drawn from the kit's PCells and pass the
 kit's DRC and LVS with Magic and Netgen at tt, ss_cold and ff_hot
 (``signoff run signoff/bandgap_core.toml`` and ``signoff/ref_filter.toml``).
 The npn pair of the core is one common-centroid array of 14 by 8 units in a

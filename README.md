@@ -68,68 +68,64 @@ and must stay 0 in a design.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of commit
-4b97d83 (8 cores, empty HOME), read from its run folders while its sign-off
-of signoff/raslo.toml was still under way (the commits after it change only
-documents and the open items), at the corners of the specification: tt
+a18f67e (8 cores, empty HOME), at the corners of the specification: tt
 (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs passives and
-npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The last line of that
-sign-off, its planted faults and its time had not been reached when this was
-written (see Status). The Worst column gives the worst corner.
+npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The Worst column gives
+the worst corner. Every figure is on transistors: the whole regulator with
+the bandgap core and the reference filter from their extracted layouts and
+every other block from its schematic with estimated wire loads.
 
-"Extracted core" means the whole regulator as transistors, with the bandgap
-core and the reference filter from their extracted layouts and every other
-block from its schematic with estimated wire loads. "Schematic" means every
-block from its schematic.
-
-| Row | Limit | tt | Worst, where | Source |
-|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 26.7 uVrms | 29.7 uVrms, ff_hot | extracted core |
-| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 55.0 nV/rtHz | 66.9 nV/rtHz, ff_hot | extracted core |
-| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 46.2 dB | 44.5 dB, ss_hot | extracted core |
-| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 32.3 dB | 31.6 dB, ss_hot | extracted core |
-| VDDD rejection at 100 kHz, codes 0, 8 and 15 (psrr, own) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold | extracted core |
-| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 92.5 and 93.8 deg | 91.5 deg, ff_hot at 0.1 mA | extracted core |
-| Loop phase margin with no load (loopgain) | at least 45 deg | 90.9 deg | 89.6 deg, ff_hot | extracted core |
-| Loop gain margin at 0, 0.1 and 10 mA (loopgain, own) | at least 6 dB | 11.6 dB | 10.9 dB, ff_cold at 0.1 mA | extracted core |
-| Quiescent current at no load (quiescent) | at most 200 uA | 183.1 uA | tt only | extracted core |
-| Quiescent current, every corner, 2.25 and 2.75 V (quiescent, own) | at most 250 uA | 182.8 to 183.1 uA | 218.7 uA, ff_hot at 2.25 V | extracted core |
-| Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.2020 V | 1.2102 V, ss_hot | extracted core |
-| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot | extracted core |
-| Bandgap amplifier phase margin (bgloop) | at least 45 deg | 72.9 deg | 67.3 deg, ss_cold | extracted core |
-| Start-up to within 1%, 10 mA (startup, and own row startup_fast at most 0.5 ms) | at most 3 ms | 0.153 ms | 0.192 ms, ss_cold | extracted core |
-| Output at code 8 under 10 mA (startup, function_typical and function_corners) | 1.194 to 1.206 V (tt), 1.164 to 1.236 V | 1.2013 V | 1.1968 V ff_hot, 1.2082 V ss_hot | extracted core |
-| Highest output over every start case, 0, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2090 V, ss_hot | extracted core |
-| 1 us load steps, lowest and highest (loadstep, own) | 1.14 to 1.26 V | 1.1763 and 1.2316 V | 1.1700 V ff_hot, 1.2453 V ss_hot | extracted core |
-| 1 ns load steps, highest (loadstep, own stretch) | at most 1.5 V | 2.0126 V | 2.0330 V, ss_cold (unmet) | extracted core |
-| Mode change with EN high at 0 and 10 mA, lowest and highest (modechange, own) | 0.95 to 1.26 V | 0.9979 and 1.2034 V | 0.9861 V ff_cold, 1.2100 V ss_hot | extracted core |
-| Mode change, settled within 1% (modechange, own) | at most 100 us | 0.82 us | 1.22 us, ss_hot | extracted core |
-
-Rows of the 1.0 V mode and the trim, from the same clean-clone run:
-
-| Row | Limit | Figure | Run |
+| Row | Limit | tt | Worst, where |
 |---|---|---|---|
-| Gain margin at 0, 0.1 and 10 mA, 1.0 V mode (gain_margin_1v0) | at least 6 dB | 9.32 dB worst, ff_cold | clean-clone run |
-| Phase margin at 0, 0.1 and 10 mA, 1.0 V mode (phase_margin_1v0) | at least 45 deg | 89.1 deg worst, ff_hot | clean-clone run |
-| PSRR at 100 kHz, 1.0 V mode (psrr_100k_1v0) | at least 25 dB | 50.7 dB worst | clean-clone run |
-| Noise, 10 kHz to 1 MHz, 1.0 V mode (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms tt, 25.2 worst, ss_hot | clean-clone run |
-| 1 us load steps, 1.0 V mode (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9708 V ff_hot, 1.0423 V ss_hot | clean-clone run |
-| Quiescent current at tt, 1.0 V mode (quiescent_1v0) | at most 200 uA | 178.8 uA | clean-clone run |
-| Largest output before the soft start, 0 and 0.1 mA (hold_excursion) | at most 50 mV | 10.2 mV tt, 15.4 mV worst, ff_hot, no load | clean-clone run |
-| Highest output on VIN ramps, 1.0 V mode (ramp_overshoot_1v0) | at most 1.05 V | 1.0028 V tt, 1.0110 V ss_hot | clean-clone run |
-| Start-up to within 1% in 1.0 V mode, 10 and 0.1 mA (startup_fast_1v0) | at most 0.5 ms | 0.153 ms tt, 0.191 ms ss_cold | clean-clone run |
-| Output at code 8 under 10 mA, 1.0 V mode (function_typical_1v0, function_corners_1v0) | 0.995 to 1.005 V (tt), 0.97 to 1.03 V | 1.0017 V tt, 0.9978 V ff_cold to 1.0079 V ss_hot | clean-clone run |
-| Highest output over every start case, 1.0 V mode (startup_overshoot_1v0) | at most 1.05 V | 1.0278 V ss_hot, 1.0135 V ss_cold (the other corners had not ended when this was written; 1.0175 V at tt in a working deck) | clean-clone run |
-| Output after trim, 30 samples, 1.2 V mode (trim, trimmed_output) | 1.194 to 1.206 V | 1.1978 to 1.2025 V (before trim 1.1855 to 1.2286 V) | clean-clone run |
-| Output after trim, 30 samples, 1.0 V mode (trimmed_output_1v0) | 0.995 to 1.005 V | 0.9985 to 1.0017 V, no miss | clean-clone run |
-| Trim prediction error, 30 samples (trim_prediction, trim_prediction_1v0) | at most 0.5 mV | 0.082 mV in 1.2 V mode, 0.980 mV in 1.0 V mode (unmet, open item) | clean-clone run |
-| Output at the 1.0 V code over supply, load and temperature (regulation_low_1v0, regulation_high_1v0) | 0.98 to 1.02 V | 0.9971 to 1.0022 V | clean-clone run |
-| Bandgap loop phase margin, fast-charge switch closed (bandgap_phase_margin_charging) | at least 45 deg | 73.2 deg tt, 68.4 deg worst, ss_cold | clean-clone run |
+| Output noise, 10 kHz to 1 MHz, 10 mA (noise) | at most 80 uVrms | 26.7 uVrms | 29.7 uVrms, ff_hot |
+| Output noise density at 10 kHz (noise, stretch) | at most 120 nV/rtHz | 54.5 nV/rtHz | 66.5 nV/rtHz, ff_hot |
+| PSRR at 100 kHz, 10 mA (psrr) | at least 25 dB | 46.2 dB | 44.4 dB, ss_hot |
+| PSRR at 1 MHz (psrr, stretch) | at least 20 dB | 32.3 dB | 31.6 dB, ss_hot |
+| VDDD rejection at 100 kHz, codes 0, 8 and 15 (psrr, own) | at least 60 dB | 75.2 dB | 69.9 dB, ss_cold |
+| Loop phase margin at 0.1 and 10 mA (loopgain) | at least 45 deg | 92.3 and 93.6 deg | 91.3 deg, ff_hot at 0.1 mA |
+| Loop phase margin with no load (loopgain) | at least 45 deg | 90.6 deg | 89.4 deg, ff_hot |
+| Loop gain margin at 0, 0.1 and 10 mA (loopgain, own) | at least 6 dB | 11.5 dB | 10.9 dB, ff_cold at 0.1 mA |
+| Quiescent current at no load (quiescent) | at most 200 uA | 183.1 uA | tt only |
+| Quiescent current, every corner, 2.25 and 2.75 V (quiescent, own) | at most 250 uA | 182.8 uA | 218.7 uA, ff_hot at 2.25 V |
+| Start-up to within 1%, 10 mA (startup; own row startup_fast at most 0.5 ms) | at most 3 ms | 0.153 ms | 0.192 ms, ss_cold |
+| Output at code 8 under 10 mA (startup, function_typical and function_corners) | 1.194 to 1.206 V (tt), 1.164 to 1.236 V | 1.2013 V | 1.1964 V ff_cold, 1.2086 V ss_hot |
+| Highest output over every start case, 0, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot |
+| Largest output before the soft start, 0 and 0.1 mA (hold, own) | at most 50 mV | 10.2 mV | 15.4 mV, ff_hot, no load |
+| Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.2019 V | 1.2105 V, ss_hot |
+| Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot |
+| Bandgap amplifier phase margin, switch open and closed (bgloop) | at least 45 deg | 72.9 and 73.2 deg | 67.3 deg, ss_cold, switch open |
+| Output after trim, 30 samples (trim) | 1.194 to 1.206 V | 1.1978 to 1.2024 V | tt only |
+| Output at the trim code over supply, load and temperature (regulation) | 1.176 to 1.224 V | 1.1997 to 1.2019 V | 1.1951 V, ss_cold, -40 C |
+| The same, 10 mismatch samples at tt (regulation, own) | 1.176 to 1.224 V | 1.1899 to 1.2041 V | tt only |
+| 1 us load steps, lowest and highest (loadstep, own) | 1.14 to 1.26 V | 1.1763 and 1.2316 V | 1.1698 V ff_hot, 1.2457 V ss_hot |
+| 1 ns load steps, highest (loadstep, own stretch) | at most 1.5 V | 2.0169 V | 2.0375 V, ss_cold (unmet) |
+| Mode change with EN high at 0 and 10 mA, lowest and highest (modechange, own) | 0.95 to 1.26 V | 0.9984 and 1.2034 V | 0.9855 V ff_cold, 1.2103 V ss_hot |
+| Mode change, settled within 1% (modechange, own) | at most 100 us | 0.82 us | 1.22 us, ss_hot |
 
-- clean-clone run: the run folders of the `.ci/run` named above, extracted core.
+Rows of the 1.0 V mode, from the same run:
 
-The figures of the first release's other rows (trim over 30 samples,
-regulation, model agreement, logic and flow) are in the RASLO datasheet with
-their runs; they are rerun by the sign-off of this commit.
+| Row | Limit | tt | Worst, where |
+|---|---|---|---|
+| Noise, 10 kHz to 1 MHz (noise_rms_1v0) | at most 80 uVrms | 22.6 uVrms | 25.2 uVrms, ss_hot |
+| Noise density at 10 kHz (noise_10k_1v0, stretch) | at most 120 nV/rtHz | 44.9 nV/rtHz | 54.9 nV/rtHz, ff_hot |
+| PSRR at 100 kHz (psrr_100k_1v0) | at least 25 dB | 54.7 dB | 50.7 dB, ss_hot |
+| PSRR at 1 MHz (psrr_1m_1v0, stretch) | at least 20 dB | 40.8 dB | 38.0 dB, ss_hot |
+| Phase margin at 0, 0.1 and 10 mA (phase_margin_1v0) | at least 45 deg | 90.5 deg | 88.9 deg, ff_hot, no load |
+| Gain margin at 0, 0.1 and 10 mA (gain_margin_1v0) | at least 6 dB | 10.0 dB | 9.36 dB, ff_cold at 0.1 mA |
+| Quiescent current (quiescent_1v0) | at most 200 uA | 178.8 uA | tt only |
+| Start-up to within 1%, 10 and 0.1 mA (startup_fast_1v0, startup_fast_light_1v0) | at most 0.5 ms | 0.153 ms | 0.191 ms, ss_cold |
+| Output at code 8 under 10 mA (function_typical_1v0, function_corners_1v0) | 0.995 to 1.005 V (tt), 0.97 to 1.03 V | 1.0017 V | 0.9975 V ff_cold, 1.0081 V ss_hot |
+| Highest output over every start case (startup_overshoot_1v0) | at most 1.05 V | 1.0178 V | 1.0280 V, ss_hot |
+| Highest output on VIN ramps (ramp_overshoot_1v0) | at most 1.05 V | 1.0028 V | 1.0113 V, ss_hot |
+| Bandgap tap after a slow supply ramp (bandgap_startup_1v0) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot |
+| Output after trim, 30 samples (trimmed_output_1v0) | 0.995 to 1.005 V | 0.9987 to 1.0016 V | tt only |
+| Output at the trim code over supply, load and temperature (regulation_low_1v0, regulation_high_1v0) | 0.98 to 1.02 V | 0.9970 to 0.9993 V | 1.0024 V, ss_cold, 85 C |
+| 1 us load steps (load_step_low_1v0, load_step_high_1v0) | 0.95 to 1.05 V | 0.9764 and 1.0297 V | 0.9706 V ff_hot, 1.0426 V ss_hot |
+
+The trim procedure's own rows, over the same 30 samples at tt: its prediction
+was within 0.0458 mV of the trimmed output in 1.2 V mode and 0.3161 mV in
+1.0 V mode (at most 0.5 mV), and no sample missed in either mode. The model
+testbench's rows are in the RASLO datasheet.
 
 ## Drawn blocks
 
@@ -140,7 +136,7 @@ the tt, ss_cold and ff_hot corners, in the same `.ci/run`.
 | Cell | Area | DRC, LVS | Own rows |
 |---|---|---|---|
 | bandgap_core | 8277.7 um2 (150.0 by 55.2 um) | clean, match | tap with the amplifier as schematic, 0.57 to 0.63 V; our own LU.b and wide-metal counts, 0 |
-| ref_filter | 30294 um2 (218.1 by 138.9 um) | clean, match | filter pole 300 to 1000 Hz; our own LU.b and wide-metal counts, 0 |
+| ref_filter | 31127 um2 (224.1 by 138.9 um) | clean, match | filter pole 300 to 1000 Hz; fast-charge settling, release step and open-switch offset; our own LU.b and wide-metal counts, 0 |
 
 The npn pair of the core is one array of 14 by 8 units, eight 3 by 3 tiles
 each with a small-side unit in the middle, inside a ring of 40 dummies and
@@ -161,7 +157,10 @@ R_top of 12 kOhm (8 kOhm and the 12 Ohm R_top short in 1.0 V mode), R_fix of
 11.328 kOhm, steps of 96 Ohm, a 3 Ohm switch across the steps beneath it and
 the open switches' leakage at 27 C, and predicts the residual error of each
 mode. The SoC stores both codes and drives TRIM[3:0] with the code of the mode
-that MODE selects.
+that MODE selects. The reading cannot see the mismatch of the shorted
+segment against the rest of the ladder, so R_top's three segments and R_fix
+are 6 um wide rppd, which holds the 1.0 V prediction within 0.32 mV over the
+30 mismatch samples.
 
 ```
 $ python3 -m raslo.trim 1.19
@@ -226,22 +225,23 @@ items.
 ## Status
 
 The 1.0 V mode (MODE pin, R_top short, level shifter, trim of both modes),
-the fast-charge path of the filter with its drawing, the mode-change and
-hold testbenches, the gain-margin rows and the crossings with sf and fs
-transistors are built. `signoff run` ended SIGNOFF PASS on
-signoff/bandgap_core.toml and signoff/ref_filter.toml in the clean-clone run
-of 4b97d83. Its sign-off of signoff/raslo.toml had not ended when this was
-written, and its start-up testbench runs for about 15 CPU minutes a corner
-with first-order integration, so that run takes well over the 25 minutes
-aimed at for CI on 8 cores. The open items in `signoff/pending` are the slew
-path (1 ns load edges, a stretch row), the model's modes (the Verilog-A
-model has no MODE pin yet), the trim prediction in 1.0 V mode (0.980 mV
-against 0.5 mV), and the regulation rows over mismatch, whose operating point
-failed at one of 30 runs (sample 2, tt, 85 C). That run of `.ci/run` took
-3639 s and its sign-off of signoff/raslo.toml ended SIGNOFF FAIL on these
-three rows, which are now open items; its three planted faults were caught.
-The crossings were not run again after the last
-changes (RASLO crossings document).
+the fast-charge path of the filter with its drawing, the mode-change and hold
+testbenches, the rows of the 1.0 V mode and the gain-margin rows are built.
+The run of `.ci/run` on a clean clone of a18f67e (8 cores, empty HOME) took
+@CITIME@ and ended @VERDICT@; its sign-offs of signoff/bandgap_core.toml and
+signoff/ref_filter.toml ended SIGNOFF PASS. The open items in
+`signoff/pending` are the slew path (1 ns load edges, a stretch row) and the
+model's modes (the Verilog-A model has no MODE pin yet).
+
+CI takes longer than the 25 minutes aimed at on 8 cores, and would take
+longer than 120 minutes on 2 cores. Two thirds of its CPU time is the
+start-up, VIN ramp, hold and quiescent transients, which integrate at first
+order because the kit's npn13G2 model stops the timestep at second order at
+some corners (RASLO design notes, "Second-order integration tried again").
+The crossings of the specification's ranges ran in 1.2 V mode for every
+testbench and in 1.0 V mode for noise, regulation and quiescent current
+(RASLO crossings document); the other testbenches were not run there in
+1.0 V mode, and the hold testbench not at all.
 
 The design review of the plan and its fixes are in the RASLO design review,
 and every failure met while designing is in the RASLO design notes (both in
