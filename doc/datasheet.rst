@@ -83,16 +83,13 @@ sign-off: tt (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, slow
 MOS with worst-case passives and bipolars) and ff_cold and ff_hot (2.75 V,
 -40 and 85 C, fast MOS with best-case passives and bipolars). VDDD is 1.2 V
 at tt, 1.08 V at the ss corners and 1.32 V at the ff corners. Typ is the tt
-value. Unless a row says otherwise, each figure comes from
-``signoff run signoff/raslo.toml`` in the run of ``.ci/run`` named in the
-README, on the transistor netlist with the bandgap core and the reference
-filter extracted from their layouts (source "transistors" below). Rows marked
-"model" come from the Verilog-A model with the parameters taken at that
-corner, and rows marked "layout" from the drawn cell alone. The start-up
-time comes from the clean-clone run too. The rows of the output
-at code 8, the trim, the regulation, the start-up peak, VDDD absence and the
-trim step are still the first release's figures (before the 1.0 V mode and
-the fast charge); the sign-off of this commit runs them again.
+value. Every figure comes from ``signoff run signoff/raslo.toml`` in the run
+of ``.ci/run`` on a clean clone of a18f67e, on the transistor netlist with
+the bandgap core and the reference filter extracted from their layouts
+(source "transistors" below), except the filter pole, which comes from the
+drawn cell alone ("layout").
+
+1.2 V mode (MODE low):
 
 .. list-table::
    :header-rows: 1
@@ -107,21 +104,21 @@ the fast charge); the sign-off of this commit runs them again.
      - Testbench, source
    * - Output at code 8
      - 10 mA
-     - 1.1965 (ff_cold)
-     - 1.2015
-     - 1.2090 (ss_hot)
+     - 1.1964 (ff_cold)
+     - 1.2013
+     - 1.2086 (ss_hot)
      - V
      - startup, transistors
    * - Output at code 8 before trim
      - 27 C, 2.5 V, 1 mA, 30 mismatch samples
-     - 1.1778
+     - 1.1863
      - 
-     - 1.2226
+     - 1.2286
      - V
      - trim, transistors, tt
    * - Output after trim
      - 27 C, 2.5 V, 1 mA, 30 mismatch samples
-     - 1.1976
+     - 1.1978
      - 
      - 1.2024
      - V
@@ -129,34 +126,34 @@ the fast charge); the sign-off of this commit runs them again.
    * - Output at the trim code
      - 2.25 to 2.75 V, 0.1 to 10 mA, -40 to 85 C
      - 1.1951 (ss_cold)
-     - 1.1996 to 1.2020
-     - 1.2020 (tt, 85 C)
+     - 1.1997 to 1.2019
+     - 1.2019 (tt, 85 C)
      - V
      - regulation, transistors
    * - Output at the trim code, 10 mismatch samples
      - as above, at tt
-     - 1.1922
+     - 1.1899
      - 
-     - 1.2036
+     - 1.2041
      - V
      - regulation, transistors, tt
    * - Output noise
      - 10 kHz to 1 MHz, 10 mA
-     - 23.1 (ff_cold)
+     - 23.0 (ff_cold)
      - 26.7
      - 29.7 (ff_hot)
      - uVrms
      - noise, transistors
    * - Output noise density
      - 10 kHz, 10 mA
-     - 47.5 (ff_cold)
-     - 55.0
-     - 66.9 (ff_hot)
+     - 46.9 (ff_cold)
+     - 54.5
+     - 66.5 (ff_hot)
      - nV/rtHz
      - noise, transistors
    * - PSRR from VIN
      - 100 kHz, 10 mA
-     - 44.5 (ss_hot)
+     - 44.4 (ss_hot)
      - 46.2
      - 48.0 (ff_cold)
      - dB
@@ -177,17 +174,24 @@ the fast charge); the sign-off of this commit runs them again.
      - psrr, transistors
    * - Loop phase margin
      - 0.1 and 10 mA
-     - 91.5 (ff_hot, 0.1 mA)
-     - 92.5 to 93.8
-     - 94.5 (ss_cold, 10 mA)
+     - 91.3 (ff_hot, 0.1 mA)
+     - 92.3 to 93.6
+     - 94.2 (ss_cold, 10 mA)
      - deg
      - loopgain, transistors
    * - Loop phase margin
      - no load
-     - 89.6 (ff_hot)
-     - 90.9
-     - 92.0 (ss_cold)
+     - 89.4 (ff_hot)
+     - 90.6
+     - 91.8 (ss_cold)
      - deg
+     - loopgain, transistors
+   * - Loop gain margin
+     - 0, 0.1 and 10 mA
+     - 10.9 (ff_cold, 0.1 mA)
+     - 11.5 to 19.5
+     - 19.6 (ff_cold, 10 mA)
+     - dB
      - loopgain, transistors
    * - Quiescent current
      - no load, VIN and VDDD
@@ -204,31 +208,38 @@ the fast charge); the sign-off of this commit runs them again.
      - ms
      - startup, transistors
    * - Highest output at start-up
-     - first enable, disables of 0.3 to 100 us, 0.1 and 10 mA
+     - first enable, disables of 0.3 to 100 us, EN glitches, VDDD drop, VIN interruption, 0 to 10 mA
      - 
      - 1.2019
-     - 1.2095 (ss_hot)
+     - 1.2094 (ss_hot)
      - V
      - startup, transistors
+   * - Output before the soft start
+     - EN high until ON rises, 0 and 0.1 mA
+     - 
+     - 10.2
+     - 15.4 (ff_hot)
+     - mV
+     - hold, transistors
    * - Highest output on a VIN ramp
      - 10 us and 1 ms ramps with EN high, 0.1 mA
      - 
-     - 1.2020
-     - 1.2102 (ss_hot)
+     - 1.2019
+     - 1.2105 (ss_hot)
      - V
      - bgstart, transistors
    * - Output with VDDD absent
      - VIN up, VDDD and EN at 0 V
      - 
-     - 1.0
-     - 1.1 (ff_hot)
+     - 1.3
+     - 1.4 (ff_hot)
      - mV
      - bgstart, transistors
    * - Supply current with VDDD absent
      - VIN up, VDDD and EN at 0 V
      - 
-     - 0.1
-     - 16 (ff_hot)
+     - 0.9
+     - 18 (ff_hot)
      - nA
      - bgstart, transistors
    * - Bandgap tap
@@ -239,17 +250,17 @@ the fast charge); the sign-off of this commit runs them again.
      - V
      - bgstart, transistors
    * - Bandgap amplifier phase margin
-     -
-     - 67.3 (ss_cold)
-     - 72.9
-     - 80.4 (ff_hot)
+     - fast-charge switch open and closed
+     - 67.3 (ss_cold, open)
+     - 72.9 and 73.2
+     - 80.4 (ff_hot, open)
      - deg
      - bgloop, transistors
    * - Trim step
      - mean of 15 steps, 1 mA
      - 0.3913 (ff_hot)
      - 0.3979
-     - 0.4010 (ff_cold)
+     - 0.4013 (ff_cold)
      - %
      - model, transistors
    * - Reference filter pole
@@ -259,6 +270,119 @@ the fast charge); the sign-off of this commit runs them again.
      - 689.6 (ff_hot)
      - Hz
      - ref_filter_pole, layout, tt, ss_cold and ff_hot
+
+1.0 V mode (MODE high), from the same run, with limits of the same
+percentages of 1.000 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 8 8 8 8 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Testbench, source
+   * - Output at code 8
+     - 10 mA
+     - 0.9975 (ff_cold)
+     - 1.0017
+     - 1.0081 (ss_hot)
+     - V
+     - startup, transistors
+   * - Output after trim
+     - 27 C, 2.5 V, 1 mA, 30 mismatch samples
+     - 0.9987
+     - 
+     - 1.0016
+     - V
+     - trim, transistors, tt
+   * - Output at the trim code
+     - 2.25 to 2.75 V, 0.1 to 10 mA, -40 to 85 C
+     - 0.9970 (tt, -40 C)
+     - 0.9970 to 0.9993
+     - 1.0024 (ss_cold, 85 C)
+     - V
+     - regulation, transistors
+   * - Output noise
+     - 10 kHz to 1 MHz, 10 mA
+     - 19.2 (ff_cold)
+     - 22.6
+     - 25.2 (ss_hot)
+     - uVrms
+     - noise, transistors
+   * - Output noise density
+     - 10 kHz, 10 mA
+     - 38.6 (ff_cold)
+     - 44.9
+     - 54.9 (ff_hot)
+     - nV/rtHz
+     - noise, transistors
+   * - PSRR from VIN
+     - 100 kHz, 10 mA
+     - 50.7 (ss_hot)
+     - 54.7
+     - 58.2 (ff_cold)
+     - dB
+     - psrr, transistors
+   * - PSRR from VIN
+     - 1 MHz, 10 mA
+     - 38.0 (ss_hot)
+     - 40.8
+     - 44.9 (ff_cold)
+     - dB
+     - psrr, transistors
+   * - Loop phase margin
+     - 0, 0.1 and 10 mA
+     - 88.9 (ff_hot, no load)
+     - 90.5 to 94.8
+     - 95.5 (ss_cold, 10 mA)
+     - deg
+     - loopgain, transistors
+   * - Loop gain margin
+     - 0, 0.1 and 10 mA
+     - 9.36 (ff_cold, 0.1 mA)
+     - 10.0 to 16.4
+     - 17.0 (ff_cold, 10 mA)
+     - dB
+     - loopgain, transistors
+   * - Quiescent current
+     - no load, VIN and VDDD
+     - 
+     - 178.8
+     - 
+     - uA
+     - quiescent, transistors, tt
+   * - Start-up time
+     - EN high to within 1%, 10 and 0.1 mA
+     - 0.129 (ff_hot)
+     - 0.153
+     - 0.191 (ss_cold)
+     - ms
+     - startup, transistors
+   * - Highest output at start-up
+     - every start case, 0 to 10 mA
+     - 
+     - 1.0178
+     - 1.0280 (ss_hot)
+     - V
+     - startup, transistors
+   * - Highest output on a VIN ramp
+     - 10 us and 1 ms ramps with EN high, 0.1 mA
+     - 
+     - 1.0028
+     - 1.0113 (ss_hot)
+     - V
+     - bgstart, transistors
+   * - 1 us load steps, lowest and highest
+     - between 10 mA and 0.1 or 0 mA
+     - 0.9706 (ff_hot)
+     - 0.9764 and 1.0297
+     - 1.0426 (ss_hot)
+     - V
+     - loadstep, transistors
 
 .. image:: datasheet_loop.png
    :width: 70%
@@ -281,35 +405,37 @@ design aid: every row of the specification is judged on transistors, and the
 model's own rows are the two below.
 
 The table gives both sides at each corner, from the model testbench in
-``signoff run signoff/raslo.toml`` (the run of ``.ci/run`` named in the
-README). The error is the worst of the 16 codes at 1 mA; the other figures
+``signoff run signoff/raslo.toml`` (the run of ``.ci/run`` on a clean clone
+of a18f67e). The error is the worst of the 16 codes at 1 mA; the other figures
 are at code 8 and 10 mA, the noise integrated from 10 kHz to 1 MHz.
 
 ========================== ========= ========= ========= ========= =========
 Figure                     tt        ss_cold   ss_hot    ff_cold   ff_hot
 ========================== ========= ========= ========= ========= =========
-Worst output error, mV     0.0148    0.0019    0.0233    0.0012    0.8848
+Worst output error, mV     0.0147    0.0020    0.0232    0.0012    0.8850
 Code of the worst error    0         0         0         15        0
-Trim step, model, %        0.3980    0.3977    0.3956    0.4010    0.3962
-Trim step, transistors, %  0.3979    0.3977    0.3955    0.4010    0.3913
-Phase margin, model, deg   98.09     99.18     98.22     98.10     97.23
-Phase margin, trans., deg  98.02     99.06     98.14     98.04     97.18
-PSRR 100 kHz, model, dB    51.65     50.48     49.14     53.74     52.62
-PSRR 100 kHz, trans., dB   50.41     52.69     50.15     50.70     47.63
-Noise, model, uVrms        26.27     22.78     29.03     22.66     29.21
-Noise, transistors, uVrms  28.90     26.03     33.17     24.19     31.19
+Trim step, model, %        0.3980    0.3976    0.3954    0.4013    0.3962
+Trim step, transistors, %  0.3979    0.3977    0.3953    0.4013    0.3913
+Phase margin, model, deg   93.65     94.29     94.12     93.01     92.97
+Phase margin, trans., deg  93.62     94.24     94.09     92.99     92.96
+PSRR 100 kHz, model, dB    46.80     45.85     44.61     48.94     47.76
+PSRR 100 kHz, trans., dB   46.21     45.79     44.45     48.04     46.29
+Noise, model, uVrms        26.37     22.81     29.03     22.79     29.35
+Noise, transistors, uVrms  26.71     23.12     29.48     23.04     29.68
 ========================== ========= ========= ========= ========= =========
 
 The row model_agreement (at most 3 mV) is met at every corner, worst
-0.8848 mV at ff_hot, and model_trim_step (0.3 to 0.5%) by 0.3956 to
-0.4010%. At ff_hot the transistors' low codes read up to 0.88 mV above the
+0.8850 mV at ff_hot, and model_trim_step (0.3 to 0.5%) by 0.3954 to
+0.4013%. At ff_hot the transistors' low codes read up to 0.89 mV above the
 model, so their mean step is 0.3913% against the model's 0.3962%. The
-model's ladder is the drawn ratio with the switch resistance and nothing
-else; the cause of the gap at ff_hot has not been analysed. The model's
-phase margin is within 0.2 deg of the transistors', its PSRR at 100 kHz
-within 5.0 dB (ff_hot, where the model reads higher), and its noise 1.5 to
-4.1 uVrms below the transistors', so the model is not used for a noise or
-PSRR limit.
+model's ladder is the drawn ratio with the switch resistance and leaves out
+the open switches' leakage, which at ff_hot raises the output by about
+1.3 mV on code 0 in a working deck of the ladder (see Trim procedure).
+Whether that accounts for the whole gap was not checked. The
+model's phase margin is within 0.05 deg of the transistors', its PSRR at
+100 kHz within 1.5 dB (ff_hot, where the model reads higher) and its noise
+0.25 to 0.45 uVrms below the transistors'. These figures are in 1.2 V mode
+only, because the model has no MODE pin yet.
 
 .. image:: datasheet_trim.png
    :width: 70%
@@ -325,8 +451,9 @@ fast MOS, bcs passives) and at -40, -15, 10, 27, 60 and 85 C. Its command is
 temp=-40,-15,10,27,60,85 -j 3 --out build/records/model``, and
 ``scripts/records_model.py`` writes every run, a failed one too, to
 ``doc/records_trim.csv`` (the 16 outputs with the figures) and
-``doc/records_spectra.csv``. In the record made on a clean clone
-with an empty HOME after the run of ``.ci/run`` named in the README, all 18
+``doc/records_spectra.csv``. In the record committed in doc/, made on a
+clean clone with an empty HOME before the 1.0 V mode and the wider ladder
+and not made again since, all 18
 runs gave figures and none failed. Over the 16 codes the output spans
 1.1604 V (ff, -40 C) to 1.2449 V (ss, 85 C), the mean trim step 0.3956% (ss,
 85 C) to 0.4010% (ff, -40 C), the noise from 10 kHz to 1 MHz 22.66 to
@@ -340,32 +467,39 @@ Load steps
 ----------
 
 The VCO's current must change with edges of 1 us or slower. With such edges
-the output stays within 1.14 to 1.26 V at every corner for steps between 10 mA
-and 0.1 mA and between 10 mA and no load (loadstep testbench on transistors, in
-``signoff run signoff/raslo.toml`` of the run of ``.ci/run`` named in the
-README, the source of the table below).
+the output stays within 1.14 to 1.26 V (0.95 to 1.05 V in 1.0 V mode) at every
+corner for steps between 10 mA and 0.1 mA and between 10 mA and no load
+(loadstep testbench on transistors, in ``signoff run signoff/raslo.toml`` of
+the run of ``.ci/run`` on a clean clone of a18f67e, the source of the table
+below).
 
 ============================== ============ ================ ================
 Step, edge                     Limit        tt               Worst
 ============================== ============ ================ ================
-to 10 mA, 1 us edge (dip)      at least     1.1642 V         1.1573 V ff_hot
+to 10 mA, 1 us edge (dip)      at least     1.1763 V         1.1698 V ff_hot
                                1.14 V
-from 10 mA, 1 us edge (peak)   at most      1.2361 V         1.2516 V ss_hot
+from 10 mA, 1 us edge (peak)   at most      1.2316 V         1.2457 V ss_hot
                                1.26 V
-to 10 mA, 1 ns edge (dip)      none         0.898 V          0.862 V ff_hot
-from 10 mA, 1 ns edge (peak)   1.5 V,       2.077 V          2.099 V ss_cold
+to 10 mA, 1 ns edge (dip)      none         0.9876 V         0.9598 V ff_hot
+from 10 mA, 1 ns edge (peak)   1.5 V,       2.0169 V         2.0375 V ss_cold
                                unmet
+1.0 V mode, 1 us edge (dip)    at least     0.9764 V         0.9706 V ff_hot
+                               0.95 V
+1.0 V mode, 1 us edge (peak)   at most      1.0297 V         1.0426 V ss_hot
+                               1.05 V
 ============================== ============ ================ ================
 
-With 1 ns edges the loop cannot follow and VOUT peaks near 2.1 V when the VCO
-turns off, which is above what a 1.2 V VCO may see. A VCO that can switch its
+With 1 ns edges the loop cannot follow and VOUT peaks near 2.04 V (1.83 V in
+1.0 V mode) when the VCO turns off, which is above what a 1.2 V VCO may see. A VCO that can switch its
 current that fast needs a slower current ramp in its own bias. The record behind
 these limits is ``make records`` (the part ``make records-edges``), which
 runs the load-step testbench with edges of 1, 10, 30, 100 and 300 ns and 1 us
 at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim
 benches/records.toml loadstep_edges --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 --at edge=1n,10n,30n,100n,300n,1u -j 3 --out build/records/edges``) and
-writes ``doc/records_edges.csv``, one line a run:
+writes ``doc/records_edges.csv``, one line a run. The record below was made
+for the first release and not made again since, so its 1 ns figures are
+lower and higher than the table above:
 
 ============ ============================ ============================ ============
 Edge         Lowest dip, corner           Highest peak, corner         Holds
@@ -395,11 +529,11 @@ VREFF without overshoot. As ON rises, a switch ties VREFF to the bandgap tap
 for 77 us (ff_hot) to 137 us (ss_cold), so the filter charges with the tap's
 time constant of about 9 us, and when the switch opens VREFF is within
 0.007% of the tap and moves by about 0.1 mV. VOUT is within 1% of its final
-value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises (startup
-testbench in the clean-clone run named in the README), and 0.128 to
-0.191 ms in 1.0 V mode (same run). From EN until
+value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises at 10 mA, and
+0.129 to 0.191 ms in 1.0 V mode (startup testbench in the run of ``.ci/run``
+on a clean clone of a18f67e, the run of every figure in this section). From EN until
 ON rises the pass device is held off and VOUT stays within 15.4 mV of 0 V
-(hold testbench, ff_hot, no load, in the clean-clone run named in the README).
+(hold testbench, ff_hot, no load).
 
 .. image:: datasheet_startup.png
    :width: 70%
@@ -421,15 +555,14 @@ turns the regulator off the same way, and the divider falls back to the
 output, with disables of 0.3 us to 100 us and a VIN interruption.
 
 A VIN ramp with EN high (10 us and 1 ms ramps were simulated) also gives a
-soft start, with VOUT at most 1.2102 V (ss_hot, bgstart testbench in the
-clean-clone run named in the README). With VDDD absent the regulator stays
+soft start, with VOUT at most 1.2105 V (ss_hot, bgstart testbench), and at
+most 1.0113 V in 1.0 V mode. With VDDD absent the regulator stays
 off whatever EN does.
 
 MODE may change with EN high. The R_top short closes or opens within about
 0.2 us of the MODE edge, and the loop moves VOUT to the new level within
-1.22 us at every corner, at no load and at 10 mA, between 0.9861 V (ff_cold,
-no load) and 1.2100 V (ss_hot) on the way (modechange testbench in the
-clean-clone run named in the README). No discharge path is needed: the divider and the
+1.22 us at every corner, at no load and at 10 mA, between 0.9855 V (ff_cold,
+no load) and 1.2103 V (ss_hot) on the way (modechange testbench). No discharge path is needed: the divider and the
 bleed take the 42 pC of a 0.2 V step from 210 pF in about 0.5 us. The SoC
 should write the trim code of the new mode with MODE.
 
@@ -461,18 +594,26 @@ nothing on code 15). At 27 C it is 25 uV. The trim procedure carries the
 figures below. The 1.0 V code is not the 1.2 V code: a step moves the
 output by 0.40% in 1.2 V mode and 0.32% in 1.0 V mode. Over the 30
 mismatch samples of the trim testbench (tt, ``signoff run signoff/raslo.toml``
-in the run of ``.ci/run`` named in the README) its
-prediction was within 0.051 mV of the simulated output at the chosen
-code. Both codes are then held in the SoC's own
+in the run of ``.ci/run`` on a clean clone of a18f67e) its prediction was
+within 0.0458 mV of the simulated output at the chosen code in 1.2 V mode
+and within 0.3161 mV in 1.0 V mode. The 1.0 V prediction carries the mismatch
+of the shorted segment against the rest of the ladder, which the reading in
+1.2 V mode cannot see, so R_top and R_fix are 6 um wide rppd. Both codes are then held in the SoC's own
 non-volatile storage, and TRIM[3:0] carries the code of the mode that MODE
 selects.
 
-Over the 30 mismatch samples of the trim testbench (tt, ``signoff run
-signoff/raslo.toml``), the output at code 8 spread from 1.1778 to 1.2226 V,
-and every sample trimmed to within 2.44 mV (0.20%) of 1.200 V, against the
-specification's 0.5%. No sample missed. Held at its code over 2.25 to 2.75 V,
-0.1 to 10 mA and -40 to 85 C, the worst of 10 samples read 1.1922 to
-1.2036 V.
+Over the 30 mismatch samples of the trim testbench (tt, same run), the
+output at code 8 spread from 1.1863 to 1.2286 V, and every sample trimmed to
+within 2.43 mV (0.20%) of 1.200 V, and to within 1.6 mV (0.16%) of 1.000 V in
+1.0 V mode, against the specification's 0.5%. No sample missed in either
+mode. Held at its code over 2.25 to 2.75 V, 0.1 to 10 mA and -40 to 85 C, the
+worst of 10 samples read 1.1899 to 1.2041 V.
+
+.. image:: datasheet_trimmed.png
+   :width: 70%
+
+The picture above (``make plots``, tt) gives each sample's trimmed output and
+its code in both modes against the code-8 reading.
 
 Integration
 -----------
@@ -486,10 +627,11 @@ VCO load
 
 Decoupling
   No external capacitor is needed or wanted on VOUT. VIN should be a clean
-  analog rail. Its ripple is rejected by 44.5 dB or more at 100 kHz and
-  31.6 dB or more at 1 MHz over the five corners in 1.2 V mode (psrr
-  testbench, 10 mA, in the clean-clone run named in the README), and by
-  50.7 dB or more at 100 kHz in 1.0 V mode (same run). The testbenches feed VIN through 0.5 Ohm.
+  analog rail. Its ripple is rejected by 44.4 dB or more at 100 kHz and
+  31.6 dB or more at 1 MHz over the five corners in 1.2 V mode, and by
+  50.7 dB and 38.0 dB or more in 1.0 V mode (psrr testbench, 10 mA, in the
+  run of ``.ci/run`` on a clean clone of a18f67e). The testbenches feed VIN
+  through 0.5 Ohm.
 
 VDDD domain
   EN, MODE and TRIM[3:0] are CMOS inputs of the VDDD domain. TRIM[3:0] switches
