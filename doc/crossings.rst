@@ -27,133 +27,113 @@ against both passive corners, at the supply and temperature ends that load
 the weaker device most.
 
 The testbenches are bgloop, loopgain, psrr, noise, regulation, quiescent,
-loadstep, hold, startup and bgstart, without mismatch samples, in 1.2 V mode.
+loadstep, hold, startup and bgstart, without mismatch samples, with the
+bandgap core and the reference filter extracted from their layouts.
 ``make crossings`` runs ``signoff sim benches/crossings.toml`` with
-``--samples 0`` and three jobs. While the drawn reference filter lacks the
-ports of the fast-charge path it cannot be extracted, so the run below took
-``make crossings CROSSING_FLAGS=--schematic JOBS=3``, with every block from
-its schematic. The stall of the extracted core was checked on scratch copies
-of the startup testbench (below).
+``--samples 0``, and its rows that name the 1.0 V mode run in that mode too.
 
 Results
 -------
 
-The run of ``make crossings CROSSING_FLAGS=--schematic JOBS=3`` took about
-41 minutes. The operating-point and small-signal testbenches ran at every
-crossing, in 1.2 V mode and, for the rows that name it, in 1.0 V mode too.
-Their rows are met at all ten crossings, except the quiescent current at the
-two hot corners with bcs passives (below).
+The crossings below come from two runs on the design of commit 1b6a25e. The
+first, ``make crossings JOBS=4``, ran every testbench in 1.2 V mode and the
+noise, regulation and quiescent testbenches in both modes, and was stopped
+before its 1.0 V runs of the other testbenches and before the hold testbench,
+so that CI could run on an idle machine. Its figures were read from the run
+folders (build/crossings/runs), because a stopped run writes no summary.
+@SECOND@
 
-==============  =======  ======  ======  ======  ======  ======  ==========
+In 1.2 V mode every row that the crossings run is met at all ten crossings.
+The quiescent current reaches 218.7 uA at ff_hot_low, above the
+specification's 200 uA, which it sets at the typical corner only, because
+the bias currents are set by rppd resistors and rise with bcs passives. Our
+own row quiescent_corners holds it under 250 uA.
+
+==============  =======  ======  ======  ======  ======  ======  ===========
 Corner          Noise    PSRR    PM      GM      BG PM   Iq      Regulation
                 (uVrms)  100k    (deg)   (dB)    (deg)   (uA)    (V)
                          (dB)
-==============  =======  ======  ======  ======  ======  ======  ==========
-ss_cold_high    23.1     45.6    92.0    10.1    77.5    151.2   1.1951 to
-                                                                 1.1996
-ff_hot_low      29.8     46.9    89.0    9.9     68.5    218.7   1.1969 to
-                                                                 1.1983
-ss_bcs_cold     23.7     48.0    90.7    9.5     66.5    183.5   1.1966 to
-                                                                 1.1983
-ss_bcs_hot      30.2     46.0    89.5    10.1    71.6    217.7   1.1966 to
-                                                                 1.1983
-ff_wcs_cold     22.8     46.2    91.8    9.8     70.8    151.9   1.1951 to
+==============  =======  ======  ======  ======  ======  ======  ===========
+ss_cold_high    23.1     45.6    91.8    11.6    77.5    151.3   1.1951 to
+                                                                 1.2000
+ff_hot_low      29.8     46.9    89.3    11.4    68.5    218.7   1.1966 to
+                                                                 1.1981
+ss_bcs_cold     23.6     48.0    90.5    11.0    66.5    183.5   1.1965 to
+                                                                 1.1980
+ss_bcs_hot      30.2     46.0    89.6    11.6    71.6    217.6   1.1965 to
+                                                                 1.1980
+ff_wcs_cold     22.8     46.2    91.6    11.4    70.8    152.4   1.1951 to
+                                                                 1.2005
+ff_wcs_hot      29.1     44.6    90.7    12.0    76.3    180.8   1.1951 to
+                                                                 1.2005
+sf_wcs_cold     22.9     46.1    91.7    11.3    66.2    151.9   1.1951 to
+                                                                 1.2000
+sf_bcs_hot      29.8     46.0    89.6    11.4    81.6    218.0   1.1966 to
+                                                                 1.1981
+fs_wcs_hot      29.4     44.7    90.8    12.2    68.3    180.2   1.1951 to
                                                                  1.2002
-ff_wcs_hot      29.2     44.7    90.7    10.5    76.3    180.7   1.1951 to
-                                                                 1.2002
-sf_wcs_cold     23.0     46.1    92.0    9.8     66.2    151.8   1.1950 to
-                                                                 1.1997
-sf_bcs_hot      29.9     46.0    89.4    9.8     81.6    (off)   1.1967 to
-                                                                 1.1984
-fs_wcs_hot      29.4     44.7    90.9    10.7    68.3    180.0   1.1950 to
-                                                                 1.1998
-fs_bcs_cold     23.3     47.8    90.5    9.5     78.5    183.9   1.1968 to
-                                                                 1.1983
-==============  =======  ======  ======  ======  ======  ======  ==========
+fs_bcs_cold     23.3     47.8    90.4    11.1    78.5    183.9   1.1967 to
+                                                                 1.1981
+==============  =======  ======  ======  ======  ======  ======  ===========
 
-Noise and PSRR are the 1.2 V mode's, at 10 mA. PM and GM are the lowest loop
-phase and gain margins of 0, 0.1 and 10 mA in both modes. In 1.0 V mode the
-noise is 19.2 to 25.5 uVrms and the PSRR 51.8 dB or more. Regulation covers
--40, 27 and 85 C, both load ends and both supply ends at the crossing's trim
-code.
+Noise and PSRR are at 10 mA. PM and GM are the lowest loop phase and gain
+margins of 0, 0.1 and 10 mA. Iq is the highest of 2.25 and 2.75 V.
+Regulation covers -40, 27 and 85 C, both load ends and both supply ends at
+the crossing's trim code.
 
-The load steps run between 10 mA and 0.1 or 0 mA with 1 us edges, and the hold
-testbench reads the largest output from EN until ON rises at 0 and 0.1 mA.
+==============  ========  ========  ========  =========  =========  ========
+Corner          Start-up  Highest   Before    Load step  Load step  VIN ramp
+                10 mA     start     start     dip        peak       highest
+                (ms)      (V)       (mV)      (V)        (V)        (V)
+==============  ========  ========  ========  =========  =========  ========
+ss_cold_high    0.222     1.2049    8.2       1.1817     1.2326     1.2049
+ff_hot_low      0.111     1.1972    13.1      1.1697     1.2287     1.1972
+ss_bcs_cold     0.130     1.1969    8.0       1.1763     1.2213     1.1968
+ss_bcs_hot      0.105     1.1982    12.2      1.1690     1.2291     1.2003
+ff_wcs_cold     0.224     1.2049    9.1       1.1821     1.2318     1.2048
+ff_wcs_hot      0.179     1.2099    14.1      1.1784     1.2450     1.2097
+sf_wcs_cold     0.195     1.2048    7.9       1.1817     1.2322     1.2048
+sf_bcs_hot      0.127     1.1975    14.9      1.1693     1.2291     1.1975
+fs_wcs_hot      0.156     1.2094    11.9      1.1780     1.2455     1.2103
+fs_bcs_cold     0.156     1.1970    9.5       1.1767     1.2211     1.1969
+==============  ========  ========  ========  =========  =========  ========
 
-==============  =========  =========  =========  =========  ========
-Corner          Dip,       Peak,      Dip,       Peak,      Hold
-                1.2 V      1.2 V      1.0 V      1.0 V      (mV)
-==============  =========  =========  =========  =========  ========
-ss_cold_high    1.1817 V   1.2325 V   0.9812 V   1.0301 V   8.3
-ff_hot_low      1.1699 V   1.2287 V   0.9710 V   1.0277 V   13.1
-ss_bcs_cold     1.1768 V   1.2217 V   0.9778 V   1.0210 V   8.0
-ss_bcs_hot      1.1692 V   1.2292 V   0.9707 V   1.0284 V   12.3
-ff_wcs_cold     1.1821 V   1.2317 V   0.9816 V   1.0293 V   9.2
-ff_wcs_hot      1.1782 V   1.2446 V   0.9769 V   1.0412 V   14.2
-sf_wcs_cold     1.1816 V   1.2321 V   0.9813 V   1.0299 V   7.9
-sf_bcs_hot      1.1694 V   1.2291 V   0.9704 V   1.0280 V   never on
-fs_wcs_hot      1.1777 V   1.2451 V   0.9768 V   1.0419 V   12.0
-fs_bcs_cold     1.1772 V   1.2215 V   0.9779 V   1.0205 V   9.5
-==============  =========  =========  =========  =========  ========
-
-The start-up transients ran to their end at eight crossings, with start-up
-times of 0.81 to 1.94 ms (ff_wcs_cold) and highest outputs of 1.1967 to
-1.2094 V (ff_wcs_hot). bgstart read the tap at 0.5984 to 0.6045 V. Two
-crossings failed, as below.
+Start-up is the time from EN to within 1% at 10 mA (0.1 mA gives the same to
+within 0.3 us). Highest start is the highest output over every start case of
+the startup testbench, at 0, 0.1 and 10 mA, and Before start the largest
+output between EN and the rise of ON in the same runs. The load steps run
+between 10 mA and 0.1 or 0 mA with 1 us edges. The VIN ramps are 10 us and
+1 ms long with EN high, and bgstart read the tap at 0.5984 to 0.6045 V after
+them. Every start-up, VIN ramp and load-step transient ran to its end at
+every crossing.
 
 Failures and what became of them
 --------------------------------
 
-The first run of the crossings, with seven testbenches and six corners, did
-not simulate the quiescent testbench at ss_cold_high and ss_bcs_cold. The
-timestep fell to 1.25e-18 s in an npn13G2 unit of the core about 1.1 us into
-the 5 us VIN ramp, while EN was low. The ramp now takes 10 us, the fastest VIN
-ramp of the startup testbench, at reltol=1e-3 with a 0.25 us step limit, and
-our own row quiescent_corners runs that testbench at every corner at 2.25 and
-2.75 V. Its current of about 218 uA at the hot corners with bcs passives is
-above the typical limit, because the bias currents are set by rppd resistors
-and rise with bcs passives. The specification sets that limit at the typical
-corner only, and quiescent_corners holds it under 250 uA at every corner.
+The psrr testbench's operating point at code 0 failed at ff_wcs_hot in the
+first run: gmin and source stepping failed and the transient fallback stopped
+with "timestep too small" in unit x85 of the core, so that run has no VDDD
+rejection at the trim ends there (its PSRR from VIN, 44.6 dB at 100 kHz, was
+read before). The decks of that run were made before the operating points
+went straight to gmin stepping (RASLO design notes, "Every operating point
+runs gmin stepping"). With it, ``signoff sim benches/crossings.toml psrr
+--corner ff_wcs_hot --samples 0`` ran every operating point in both modes:
+PSRR 44.6 and 52.8 dB at 100 kHz, VDDD rejection 80.3 dB.
 
-At sf_bcs_hot the regulator never turns on in any transient. VREFF sits at
-15 mV under its hold-down, below the comparator's 30 mV trip, but the VREFF
-comparator of enable_shifter holds its output near 0.48 V, so the discharged
-flag never rises, the set delay never charges and ON stays low for the whole
-400 us of a scratch copy of the first enable (ibias_aux, EN_HV and READY are
-all up). The startup testbench then reads VOUT at 2.9 uV, bgstart's peak is
-10 mV, the hold testbench finds no rise of ON, and the quiescent current of
-137 uA is that of a regulator held off. The testbenches that force the latch
-(loopgain, psrr, noise, loadstep, regulation) run normally there. The
-comparator's output stage is a slow NMOS against a fast PMOS load at 85 C,
-which only this corner combines. The gain stage is now four times as wide
-(16 um), and with it ON rises 97 us after EN at sf_bcs_hot, with 15.0 and
-8.9 mV at the output before the soft start at 0 and 0.1 mA (``signoff sim
-benches/crossings.toml hold --corner sf_bcs_hot --samples 0``, the drawn
-filter extracted). The other testbenches were not run again at this
-crossing after the change.
+At sf_bcs_hot the regulator used to stay off in every transient, because the
+VREFF comparator of enable_shifter held its output near 0.48 V, too little
+for its NMOS gain stage against its 0.1 uA load, so the enable wait never
+began. The gain stage is four times as wide (16 um), and in the first run
+the regulator starts there like everywhere else (0.127 ms at 10 mA, highest
+output 1.1975 V).
 
-The startup testbench stopped with "Timestep too small" at fs_bcs_cold, at
-3.51009 ms, in the schematic core's unit xqa1, 0.09 us after EN falls for the
-100 us disable at 10 mA. Before the change of the error amplifier's tail
-gate, a scratch copy of the startup testbench on the extracted core stopped
-at ff_hot_low at 4.21021 ms, in unit x85 of the large side, 0.21 us after EN
-falls for the 1 us disable at 10 mA, and ran through at ss_bcs_hot. In both
-cases the bandgap is being switched off while VOUT falls through the 120 Ohm
-VCO load in about 25 ns. A scratch deck that settles at 10 mA and disables
-for 1 us at ff_hot_low shows the bandgap's off clamps taking its mirror gate
-to VIN and VBG from 1.04 to 0.56 V in about 12 ns. With the first amplifier
-the tail, following VFB down, also kicked the bias line by 1.5 mV in that
-window through its gate-drain capacitance. The tail gate filter removed that
-kick, and the extracted-core copy with it ran through at ff_hot_low,
-ss_cold_high and ss_bcs_cold, but the stall at fs_bcs_cold shows that the kick
-was not the cause. The remaining candidate is the collapse of the core itself
-within nanoseconds at a disable under load. The same stops then
-appeared at the sign-off corners once the fast charge and the modes were in,
-and no tolerance or circuit change tried removed them until the start-up
-testbenches took first-order integration with a current tolerance of 1 pA
-(RASLO design notes, "Timestep too small at bandgap restarts"). The
-crossings were not run again with those settings, so whether the start-up
-transients now run to their end at fs_bcs_cold is not shown.
+The startup testbench used to stop with "timestep too small" at fs_bcs_cold
+(and, in scratch copies, at ff_hot_low) in an npn13G2 unit of the core, at
+disables under load. The start-up testbenches now integrate at first order
+with a 1 pA current tolerance (RASLO design notes, "Timestep too small at
+bandgap restarts" and "Second-order integration tried again"), and in the
+first run every start-up, VIN ramp and load-step transient ran to its end at
+all ten crossings in 1.2 V mode.
 
-The 1 ns load-step peak of about 2 V stays on the list of open items as the
-slew path.
+The 1 ns load-step peak of about 2 V (2.001 to 2.045 V at the crossings)
+stays on the list of open items as the slew path.

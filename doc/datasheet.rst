@@ -265,7 +265,7 @@ drawn cell alone ("layout").
      - model, transistors
    * - Reference filter pole
      - drawn cell alone
-     - 458.4 (ss_cold)
+     - 458.3 (ss_cold)
      - 497.5
      - 689.6 (ff_hot)
      - Hz
