@@ -652,28 +652,30 @@ Routing
 Trim decoder
 ------------
 
-TRIM[3:0] and EN reach a one-hot decoder of the kit's standard cells
+TRIM[3:0], EN and MODE reach a one-hot decoder of the kit's standard cells
 (``rtl/trim_decoder.sv``, synthesised by Yosys) in the VDDD domain, which
-drives the 16 ladder switches. With EN low every switch select is low.
+drives the 16 ladder switches and HIGH, the request for 1.2 V. With EN low
+every switch select is low. HIGH is not MODE, whatever EN is.
 
 Its self-checking testbench (``benches/logic.py``, Icarus) drives every
-combination of EN and TRIM[3:0] and compares the 16 selects with a reference
-model of the decoder, on the RTL and on the synthesised netlist with the
+combination of EN, MODE and TRIM[3:0] and compares the 16 selects and HIGH
+with a reference model of the decoder, on the RTL and on the synthesised netlist with the
 kit's cell models. The reset test starts with EN low and TRIM unknown, then
 applies known inputs and fails on any unknown output. In ``signoff run signoff/raslo.toml`` both
-benches reported no failure: 2048 checks on the RTL and 2048 on the netlist
-(logic_bench, 0 failures), and 23 checks of the reset test on each, with no
-unknown output (logic_reset).
+benches reported no failure in the run of ``.ci/run`` on a clean clone of
+a18f67e: 8192 checks on the RTL and 8192 on the netlist (logic_bench, 0
+failures), and 29 checks of the reset test on each, with no unknown output
+(logic_reset).
 
 The decoder also goes through the kit's stock OpenROAD flow
 (``benches/flow.py``, ``make flow``) with a constraint file of our own: the
 inputs are timed against a virtual clock of 10 ns, 4 ns of input delay and
 2 ns of output delay, 0.35 pF on each select and a 5% derate, at the kit's
-slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the same run the worst setup slack was
-2.4341 ns (slow corner; 3.2954 ns at the fast corner) and the worst hold
-slack 0.3697 ns (the flow's final report over both corners; our own timing
-script read 0.8384 ns slow and 0.3808 ns fast), with 0 violations after
-detailed routing.
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the same run the
+worst setup slack was 2.3152 ns (slow corner; 3.2615 ns at the fast corner)
+and the worst hold slack 0.2958 ns (the flow's final report over both
+corners; our own timing script read 0.6599 ns slow and 0.2974 ns fast), with
+0 violations after detailed routing.
 The flow's layout is not part of the macro's drawn core; it shows that the
 decoder closes in the kit's cells.
 
