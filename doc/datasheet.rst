@@ -528,7 +528,7 @@ released and VREFF rises, so every start is a soft start and VOUT follows
 VREFF without overshoot. As ON rises, a switch ties VREFF to the bandgap tap
 for 77 us (ff_hot) to 137 us (ss_cold), so the filter charges with the tap's
 time constant of about 9 us, and when the switch opens VREFF is within
-0.007% of the tap and moves by about 0.1 mV. VOUT is within 1% of its final
+0.008% of the tap (ff_hot) and moves by 0.07 to 0.14 mV. VOUT is within 1% of its final
 value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises at 10 mA, and
 0.129 to 0.191 ms in 1.0 V mode (startup testbench in the run of ``.ci/run``
 on a clean clone of a18f67e, the run of every figure in this section). From EN until
