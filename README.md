@@ -228,14 +228,17 @@ The 1.0 V mode (MODE pin, R_top short, level shifter, trim of both modes),
 the fast-charge path of the filter with its drawing, the mode-change and hold
 testbenches, the rows of the 1.0 V mode and the gain-margin rows are built.
 The run of `.ci/run` on a clean clone of a18f67e (8 cores, empty HOME) took
-@CITIME@ and ended @VERDICT@; its sign-offs of signoff/bandgap_core.toml and
-signoff/ref_filter.toml ended SIGNOFF PASS. The open items in
+2902 s (48 minutes) and exited 0. Its sign-off of each configuration,
+signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
+ended SIGNOFF PASS, with all 61 rows of the regulator met and its three
+planted faults caught. The open items in
 `signoff/pending` are the slew path (1 ns load edges, a stretch row) and the
 model's modes (the Verilog-A model has no MODE pin yet).
 
-CI takes longer than the 25 minutes aimed at on 8 cores, and would take
-longer than 120 minutes on 2 cores. Two thirds of its CPU time is the
-start-up, VIN ramp, hold and quiescent transients, which integrate at first
+CI takes longer than the 25 minutes aimed at on 8 cores, and on 2 cores its
+18,400 s of simulation in that run would take longer than 120 minutes. About
+three quarters of that time (by the run folders' times in that run) is the start-up, VIN
+ramp, hold and quiescent transients, which integrate at first
 order because the kit's npn13G2 model stops the timestep at second order at
 some corners (RASLO design notes, "Second-order integration tried again").
 The crossings of the specification's ranges ran in 1.2 V mode for every
