@@ -41,7 +41,15 @@ noise, regulation and quiescent testbenches in both modes, and was stopped
 before its 1.0 V runs of the other testbenches and before the hold testbench,
 so that CI could run on an idle machine. Its figures were read from the run
 folders (build/crossings/runs), because a stopped run writes no summary.
-@SECOND@
+Then ``signoff sim benches/crossings.toml hold --corner ... --samples 0``
+ran the hold testbench in 1.2 V mode, and ``signoff sim
+benches/crossings.toml hold psrr loopgain loadstep bgstart --corner ...
+--samples 0 --at mode=1`` the others in 1.0 V mode, on a18f67e (only the
+model testbench differs from 1b6a25e). The start-up testbench was not run at
+the crossings in 1.0 V mode. With ``--at mode=1`` the run also judged the
+1.2 V rows on the 1.0 V runs, so it printed load_step_low (1.14 V) and the
+stretch row load_step_fast as missed there. Those limits are not the 1.0 V
+mode's, whose own rows load_step_low_1v0 and load_step_high_1v0 are met.
 
 In 1.2 V mode every row that the crossings run is met at all ten crossings.
 The quiescent current reaches 218.7 uA at ff_hot_low, above the
@@ -80,6 +88,16 @@ Noise and PSRR are at 10 mA. PM and GM are the lowest loop phase and gain
 margins of 0, 0.1 and 10 mA. Iq is the highest of 2.25 and 2.75 V.
 Regulation covers -40, 27 and 85 C, both load ends and both supply ends at
 the crossing's trim code.
+
+In 1.0 V mode at the ten crossings the noise was 19.2 to 25.5 uVrms, the
+PSRR at 100 kHz 51.8 dB or more (38.6 dB or more at 1 MHz), the VDDD
+rejection 71.6 dB or more, the phase margin 88.8 deg or more (ff_hot_low, no
+load) and the gain margin 9.53 dB or more (ss_bcs_cold, 0.1 mA). The output
+at the trim code held 0.9977 to 1.0026 V over temperature, supply and load,
+the 1 us load steps 0.9703 to 1.0422 V, and the VIN ramps rose to 1.0108 V
+at most, with the tap at 0.5984 to 0.6045 V. Every one of these rows is met.
+The hold testbench read 3.6 to 14.9 mV before the soft start in 1.2 V mode
+and 0.3 to 14.0 mV in 1.0 V mode at all ten crossings, at 0 and 0.1 mA.
 
 ==============  ========  ========  ========  =========  =========  ========
 Corner          Start-up  Highest   Before    Load step  Load step  VIN ramp

@@ -241,10 +241,10 @@ three quarters of that time (by the run folders' times in that run) is the start
 ramp, hold and quiescent transients, which integrate at first
 order because the kit's npn13G2 model stops the timestep at second order at
 some corners (RASLO design notes, "Second-order integration tried again").
-The crossings of the specification's ranges ran in 1.2 V mode for every
-testbench and in 1.0 V mode for noise, regulation and quiescent current
-(RASLO crossings document); the other testbenches were not run there in
-1.0 V mode, and the hold testbench not at all.
+The crossings of the specification's ranges ran every testbench in 1.2 V
+mode and every testbench but the start-up one in 1.0 V mode, with every row
+met and every transient run to its end (RASLO crossings document). The
+start-up testbench was not run at the crossings in 1.0 V mode.
 
 The design review of the plan and its fixes are in the RASLO design review,
 and every failure met while designing is in the RASLO design notes (both in
