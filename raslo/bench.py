@@ -248,8 +248,8 @@ def holds():
 
 
 def wrap(control):
-    # Plain Newton from scratch failed at every point of the sign-off, so ngspice goes straight to gmin stepping.
-    return [".option noopiter", ".control", "set numdgt=10", *control, ".endc"]
+    # frame.sp, which every deck here includes, sends the operating point straight to gmin stepping
+    return [".control", "set numdgt=10", *control, ".endc"]
 
 
 def checked(found, label, suffix, count):
