@@ -17,7 +17,9 @@ Ren pinen en 1k
 * reltol=1e-4 (bgstart at ff_cold, and the quiescent testbench at tt with a 5 us VIN ramp).
 * At 1e-3 the readings move by under 0.1 mV. The truncation error is held at trtol=1 and
 * every node has 1 TOhm to VSS, with the startup testbench's first-order integration and 1 pA.
-.option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
+* ngspice's default charge tolerance of 10 fC (the sign-off's is 1 fC) read the same to 0.1 mV
+* at the five corners in both modes, in 0.56 of the CPU time.
+.option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
 
 .control
 save v(vout) v(xdut.vtap) i(vsup)

@@ -14,13 +14,16 @@ Ren pinen en 1k
 
 * tolerance
 * The startup testbench's reltol. Its 0.25 us step limit let the enable latch jump to
-* its set state within one step, so the step limit here is 50 ns. First order and 1 pA as
-* in the startup testbench.
-.option reltol=1e-3 abstol=1e-12 maxord=1
+* its set state within one step, so the step limit here is 50 ns. First order, 1 pA and
+* ngspice's default charge tolerance of 10 fC as in the startup testbench; with 10 fC the ten
+* runs read VOUT within 1 uV and ON within 0.05 us of the sign-off's 1 fC.
+.option reltol=1e-3 abstol=1e-12 maxord=1 chgtol=1e-14
 
 .control
 save v(vout) v(xdut.on)
-tran 0.1u 300u 0 50n
+* ON rises 95 to 162 us after EN at the five corners and up to 193 us at the crossings of
+* the specification's ranges, so the run ends 240 us after EN.
+tran 0.1u 250u 0 50n
 
 * from EN until the soft start, which begins at the last rise of ON
 meas tran t_on when v(xdut.on)=1.2 rise=last

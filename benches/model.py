@@ -3,6 +3,7 @@
 import json
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -352,16 +353,21 @@ def model_parameters(setting):
 
 def main():
     setting = bench.environment()
-    parameters = model_parameters(setting)
-    model = codes(setting, "model", MODEL, [card(parameters)])
-    transistors = transistor_codes(setting)
+    # The two transistor runs need nothing from the model, so each runs in its own ngspice beside
+    # the model's decks. That shortens the bench's wall time and leaves its CPU time as it was.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_codes_run = pool.submit(transistor_codes, setting)
+        transistor_dynamic_run = pool.submit(transistor_dynamic, setting)
+        parameters = model_parameters(setting)
+        model = codes(setting, "model", MODEL, [card(parameters)])
+        model_figures = model_dynamic(setting, parameters)
+        transistors = transistor_codes_run.result()
+        transistor_figures = transistor_dynamic_run.result()
     error, worst = measure.worst_error(model, transistors)
     with (Path(setting["dir"]) / "trim_codes.txt").open("w") as handle:
         handle.write("code vout_model vout_transistor\n")
         for code in measure.CODES:
             handle.write(f"{code} {model[code]:.7f} {transistors[code]:.7f}\n")
-    model_figures = model_dynamic(setting, parameters)
-    transistor_figures = transistor_dynamic(setting)
 
     print(f"vout_error_mv = {1e3 * error:.4f}")
     print(f"vout_error_code = {worst}")

@@ -39,17 +39,16 @@ Ven pinen 0 pwl(0 0 {t0} 0 {t0+1n} {vddd}
 Ren pinen en 1k
 
 * tolerance
-* The npn13G2 model stalls the timestep at some bandgap restarts and latch edges with
-* reltol=1e-4 or a 0.5 us step (ff_cold). With 1e-3 and a 0.25 us step they pass, and
-* the settled output at code 8 reads the same as at 1e-4. The truncation error is held
-* tight as well: at ss_cold and 0.1 mA the first enable read a false 1.211 V with the default
-* trtol and 1.229 V with trtol=3, where trtol=1 and a 0.1 us step both read 1.205 V. The npn13G2 of
-* the extracted core still stopped the timestep at restarts, disables or the VIN ramp at
-* some corners, and every other tolerance only moved the stop. First-order integration with
-* the kit's default current tolerance of 1 pA (the core's units fall from 70 nA to pA within
-* some 10 ns at each edge) runs every case through, and 1 TOhm from every node to VSS (rshunt,
-* 1 pA a volt) is kept from the first tries.
-.option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1
+* reltol=1e-3, the kit's default current tolerance of 1 pA, and 1 TOhm from every node to VSS
+* (rshunt, 1 pA a volt). At second order the npn13G2 units of the extracted core stop the
+* timestep at some fast-charge closings, bandgap restarts and VIN ramps, and every tolerance
+* tried only moved the stop, so the integration is first order (RASLO design notes,
+* "Second-order integration tried again"). The truncation error is set by trtol=2 and
+* ngspice's default charge tolerance of 10 fC, with a 0.5 us step limit. At the five corners
+* in both modes this set read every peak within 0.12 mV and every start-up time within 0.6 us
+* of trtol=1, 1 fC and a 0.25 us limit, in about 0.35 of the CPU time; trtol=7 stopped the
+* timestep in 7 of those 10 runs (design notes, "Start-up testbench in a third of the time").
+.option reltol=1e-3 trtol=2 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)
@@ -58,7 +57,7 @@ let last = t0 + cases * seg
 let first_end = t0 + seg
 
 * 10 mA, first enable
-tran 0.1u $&first_end 0 0.25u
+tran 0.1u $&first_end 0 0.5u
 let first_end = t0 + seg
 let first_tail = first_end - 20u
 meas tran vout_v avg v(vout) from=$&first_tail to=$&first_end
@@ -89,7 +88,7 @@ wrdata startup_10ma.txt v(vout) v(xdut.vreff)
 * 0.1 mA, every case
 alterparam iload=0.1m
 reset
-tran 0.1u $&last 0 0.25u
+tran 0.1u $&last 0 0.5u
 let first_end = t0 + seg
 let first_tail = first_end - 20u
 let half = vecmax(v(vin)) / 2
@@ -133,7 +132,7 @@ wrdata startup_100ua.txt v(vout) v(xdut.vreff)
 alterparam iload=0
 reset
 let first_end = t0 + seg
-tran 0.1u $&first_end 0 0.25u
+tran 0.1u $&first_end 0 0.5u
 let half = vecmax(v(vin)) / 2
 let vout_peak_idle_v = vecmax(v(vout))
 meas tran t_on_idle when v(xdut.on)=$&half rise=1

@@ -983,6 +983,70 @@ Every operating point runs gmin stepping
   without it to their two decimals (noise 26.71 uVrms, PSRR at 100 kHz
   46.21 dB, gain margin 11.53 dB, phase margin 92.26 deg at 0.1 mA).
 
+Start-up testbench in a third of the time
+  The start-up testbench took 945 to 1153 s of CPU a run in the clean-clone
+  run of a18f67e, ten runs of the 18,400 s of that CI. In a copy of its
+  first enable at 10 mA (tt, 0.41 ms) three quarters of the steps fall in
+  the microseconds after the VIN ramp, the EN edge, the READY edge, the
+  rise of ON and the release of the switch, where the logic nodes of
+  enable_shifter and of the decoder swing in 0.1 to 3 ns and every step
+  moves them by 20 to 40 mV. Those steps are set by the truncation error
+  of the node charges, where the sign-off's charge tolerance of 1 fC
+  (chgtol=1e-15) rules over reltol on fF nodes. Copies of the run folders
+  of that CI run, at the five corners in both modes, gave:
+
+  ===================================  ======  =========  ================
+  Options, first order                 Runs    Stopped    CPU a run
+  ===================================  ======  =========  ================
+  trtol=1, 1 fC, 0.25 us (as before)   10      0          945 to 1153 s
+  trtol=1, 10 fC, 0.25 us              10      0          545 to 620 s
+  trtol=2, 10 fC, 0.5 us               10      0          333 to 422 s
+  trtol=7, 10 fC, 0.25 us              10      7          not compared
+  trtol=7, 10 fC, abstol 1 nA          10      10         not compared
+  ===================================  ======  =========  ================
+
+  The CPU times are each run's own, with seven or eight runs at a time on
+  the 8 cores. With trtol=2, 10 fC (ngspice's default, chgtol=1e-14) and a
+  0.5 us step limit, every peak read within 0.12 mV of the old set, every
+  start-up time within 0.6 us, every output before the soft start within
+  0.1 mV, and the switch's release within 0.01 us. The startup testbench
+  now uses that set. The bgstart testbench kept trtol=1 and took 10 fC:
+  its ten runs read the same within 0.061 mV in 0.56 of the CPU time,
+  where trtol=2 stopped at ff_hot in 1.0 V mode. The hold testbench took
+  10 fC and ends 240 us after EN instead of 290 us (ON rises at most 193
+  us after EN, at the crossings): its ten runs read VOUT within 1 uV and
+  ON within 0.05 us. It keeps its 50 ns step: with 0.25 us it stopped at
+  tt and ff_cold as ON rose.
+
+Where the start-up stop sits
+  In a copy of the first enable at 10 mA, tt, 1.0 V mode, with trtol=7 and
+  10 fC, the run stops at 25.796 us as READY rises, "trouble with"
+  xdut.xbgc.x85, one of the 64 units on vbe_b. The stop came at the same
+  time, to the step, with each of these in a scratch copy of the kit's
+  npn13G2 model (for the test only): no thermal node, the quasi-saturation
+  terms off (qco, gamm and vo zero), rci zero, the substrate transistor
+  off, the side-wall capacitances off, avalanche off, and every series
+  resistance zero; and with itl4 of 50 and of 100. An abstol of 1 nA ran
+  that copy through but stopped all ten runs of the whole testbench. The
+  named unit is where ngspice's current test of the VBIC model fails: it
+  compares each branch current with its linear prediction, after the
+  node-voltage test has passed. So the steps up to the stop do not depend
+  on the units' model, and the unit is the first place where that test
+  catches a Newton iteration that does not settle. What keeps the
+  iteration from settling is still not found.
+
+Quiescent current from the running operating point
+  The quiescent testbench ran a 0.8 ms transient from the VIN ramp to read
+  the current at no load, 78 to 102 s of CPU for each of its 12 runs. It
+  is now a command testbench (benches/quiescent.py) that solves the running
+  operating point with the latch and its delay held to VIN, as the
+  regulation testbench does, and refuses a source carrying over 10 nA or a
+  transient fallback. ``signoff sim signoff/raslo.toml quiescent`` read
+  every run within 0.05 uA of the transient of the clean-clone run of
+  a18f67e (183.10 against 183.08 uA at tt, 218.77 against 218.75 uA at
+  ff_hot and 2.25 V), in about 5 s a run. The start from zero is still
+  run by the startup and bgstart testbenches.
+
 Datasheet curves
 ----------------
 
