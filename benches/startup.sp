@@ -43,12 +43,12 @@ Ren pinen en 1k
 * (rshunt, 1 pA a volt). At second order the npn13G2 units of the extracted core stop the
 * timestep at some fast-charge closings, bandgap restarts and VIN ramps, and every tolerance
 * tried only moved the stop, so the integration is first order (RASLO design notes,
-* "Second-order integration tried again"). The truncation error is set by trtol=2 and
+* "Second-order integration tried again"). The truncation error is set by trtol=3 and
 * ngspice's default charge tolerance of 10 fC, with a 0.5 us step limit. At the five corners
-* in both modes this set read every peak within 0.12 mV and every start-up time within 0.6 us
-* of trtol=1, 1 fC and a 0.25 us limit, in about 0.35 of the CPU time; trtol=7 stopped the
+* in both modes this set read every peak within 0.19 mV and every start-up time within 0.7 us
+* of trtol=1, 1 fC and a 0.25 us limit, in about 0.3 of the CPU time; trtol=7 stopped the
 * timestep in 7 of those 10 runs (design notes, "Start-up testbench in a third of the time").
-.option reltol=1e-3 trtol=2 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
+.option reltol=1e-3 trtol=3 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)

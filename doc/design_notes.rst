@@ -1001,16 +1001,17 @@ Start-up testbench in a third of the time
   trtol=1, 1 fC, 0.25 us (as before)   10      0          945 to 1153 s
   trtol=1, 10 fC, 0.25 us              10      0          545 to 620 s
   trtol=2, 10 fC, 0.5 us               10      0          333 to 422 s
+  trtol=3, 10 fC, 0.5 us               10      0          293 to 328 s
   trtol=7, 10 fC, 0.25 us              10      7          not compared
   trtol=7, 10 fC, abstol 1 nA          10      10         not compared
   ===================================  ======  =========  ================
 
-  The CPU times are each run's own, with seven or eight runs at a time on
-  the 8 cores. With trtol=2, 10 fC (ngspice's default, chgtol=1e-14) and a
-  0.5 us step limit, every peak read within 0.12 mV of the old set, every
-  start-up time within 0.6 us, every output before the soft start within
-  0.1 mV, and the switch's release within 0.01 us. The startup testbench
-  now uses that set. The bgstart testbench kept trtol=1 and took 10 fC:
+  The CPU times are each run's own, with six to eight runs at a time on
+  the 8 cores. With trtol=3, 10 fC (ngspice's default, chgtol=1e-14) and a
+  0.5 us step limit, every peak read within 0.19 mV of the old set, every
+  start-up time within 0.7 us, every output before the soft start within
+  0.14 mV, and the switch's release within 0.01 us (trtol=2: 0.12 mV,
+  0.6 us and 0.1 mV). The startup testbench now uses trtol=3. The bgstart testbench kept trtol=1 and took 10 fC:
   its ten runs read the same within 0.061 mV in 0.56 of the CPU time,
   where trtol=2 stopped at ff_hot in 1.0 V mode. The hold testbench took
   10 fC and ends 240 us after EN instead of 290 us (ON rises at most 193
