@@ -16,8 +16,11 @@ Ren pinen en 1k
 * The startup testbench's reltol. Its 0.25 us step limit let the enable latch jump to
 * its set state within one step, so the step limit here is 50 ns. First order, 1 pA and
 * ngspice's default charge tolerance of 10 fC as in the startup testbench; with 10 fC the ten
-* runs read VOUT within 1 uV and ON within 0.05 us of the sign-off's 1 fC.
+* runs read VOUT within 1 uV and ON within 0.05 us of the sign-off's 1 fC. 10 fC stopped the
+* timestep at one of the twenty runs at the crossings, so raslo.transient runs this deck once
+* more at 1 fC if ngspice stops the timestep.
 .option reltol=1e-3 abstol=1e-12 maxord=1 chgtol=1e-14
+* tight: .option chgtol=1e-15
 
 .control
 save v(vout) v(xdut.on)

@@ -46,9 +46,15 @@ Ren pinen en 1k
 * "Second-order integration tried again"). The truncation error is set by trtol=3 and
 * ngspice's default charge tolerance of 10 fC, with a 0.5 us step limit. At the five corners
 * in both modes this set read every peak within 0.19 mV and every start-up time within 0.7 us
-* of trtol=1, 1 fC and a 0.25 us limit, in about 0.3 of the CPU time; trtol=7 stopped the
-* timestep in 7 of those 10 runs (design notes, "Start-up testbench in a third of the time").
+* of the tight set below, in about 0.3 of the CPU time, but it stopped the timestep at six of
+* the twenty runs at the crossings of the specification's ranges. raslo.transient runs this
+* deck, and runs it once more with the tight lines if ngspice stops the timestep (design notes,
+* "Start-up testbench in a third of the time").
 .option reltol=1e-3 trtol=3 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
+.param tmax=0.5u
+.csparam tmax={tmax}
+* tight: .option trtol=1 chgtol=1e-15
+* tight: .param tmax=0.25u
 
 .control
 save v(vout) v(xdut.vreff) v(xdut.vtap) v(xdut.on) v(xdut.chargeb) v(vin)
@@ -57,7 +63,7 @@ let last = t0 + cases * seg
 let first_end = t0 + seg
 
 * 10 mA, first enable
-tran 0.1u $&first_end 0 0.5u
+tran 0.1u $&first_end 0 $&tmax
 let first_end = t0 + seg
 let first_tail = first_end - 20u
 meas tran vout_v avg v(vout) from=$&first_tail to=$&first_end
@@ -88,7 +94,7 @@ wrdata startup_10ma.txt v(vout) v(xdut.vreff)
 * 0.1 mA, every case
 alterparam iload=0.1m
 reset
-tran 0.1u $&last 0 0.5u
+tran 0.1u $&last 0 $&tmax
 let first_end = t0 + seg
 let first_tail = first_end - 20u
 let half = vecmax(v(vin)) / 2
@@ -132,7 +138,7 @@ wrdata startup_100ua.txt v(vout) v(xdut.vreff)
 alterparam iload=0
 reset
 let first_end = t0 + seg
-tran 0.1u $&first_end 0 0.5u
+tran 0.1u $&first_end 0 $&tmax
 let half = vecmax(v(vin)) / 2
 let vout_peak_idle_v = vecmax(v(vout))
 meas tran t_on_idle when v(xdut.on)=$&half rise=1

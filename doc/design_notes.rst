@@ -1011,13 +1011,29 @@ Start-up testbench in a third of the time
   0.5 us step limit, every peak read within 0.19 mV of the old set, every
   start-up time within 0.7 us, every output before the soft start within
   0.14 mV, and the switch's release within 0.01 us (trtol=2: 0.12 mV,
-  0.6 us and 0.1 mV). The startup testbench now uses trtol=3. The bgstart testbench kept trtol=1 and took 10 fC:
+  0.6 us and 0.1 mV). The bgstart testbench kept trtol=1 and took 10 fC:
   its ten runs read the same within 0.061 mV in 0.56 of the CPU time,
   where trtol=2 stopped at ff_hot in 1.0 V mode. The hold testbench took
   10 fC and ends 240 us after EN instead of 290 us (ON rises at most 193
   us after EN, at the crossings): its ten runs read VOUT within 1 uV and
   ON within 0.05 us. It keeps its 50 ns step: with 0.25 us it stopped at
   tt and ff_cold as ON rose.
+
+  At the ten crossings of the specification's ranges in both modes
+  (``signoff sim benches/crossings.toml startup bgstart hold --samples 0``
+  on 768c568) the trtol=3 set stopped the timestep in six of the twenty
+  start-up runs (ss_bcs_cold, sf_wcs_cold and ff_wcs_cold in 1.2 V mode,
+  ff_wcs_cold, fs_bcs_cold and sf_bcs_hot in 1.0 V mode), and the hold
+  testbench at 10 fC in one of its twenty (fs_wcs_hot, 0.1 mA). The bgstart
+  testbench ran all twenty through. So the cheaper sets are no fix: they
+  only move the stop. The startup and hold testbenches are now command
+  testbenches (raslo.transient) that run the deck at its own tolerances
+  and, if ngspice stops the timestep, once more at the tight set that the
+  deck marks (trtol=1, 1 fC and 0.25 us for start-up, 1 fC for hold). Any
+  other failure, or a stop at the tight set too, fails the run, and the
+  figure tight_set tells which set gave the figures. At the five corners
+  the cheaper sets ran through in the runs above, so there CI runs each
+  deck once.
 
 Where the start-up stop sits
   In a copy of the first enable at 10 mA, tt, 1.0 V mode, with trtol=7 and

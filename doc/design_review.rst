@@ -401,7 +401,13 @@ below.
      - moderate
      - Every start case is 0.4 ms with the fast charge, and the start-up,
        VIN ramp and quiescent transients were cut to what their readings
-       need (9.3 ms of start-up transient became 4.4 ms).
+       need (9.3 ms of start-up transient became 4.4 ms). First order made
+       that 48 minutes; the start-up and VIN ramp testbenches then took
+       ngspice's default charge tolerance, the start-up one trtol=3 and a
+       0.5 us step limit, the quiescent current came from the running
+       operating point, and the model testbench runs its two transistor
+       decks side by side (design notes, Start-up testbench in a third of
+       the time).
      - the CI time in the README.
    * - M4
      - The Verilog-A model has no MODE pin and would read 1.200 V where the
@@ -427,16 +433,23 @@ below.
        disables and VIN ramps, at several corners once the fast charge and
        the modes were in, with every stop moving when a tolerance moved.
      - serious
-     - The start-up, VIN ramp, quiescent and hold testbenches integrate
-       with first order and the kit's default current tolerance (design
-       notes, Fast charge of the reference filter). The cause inside the
-       kit's npn13G2 model was not found: second order with other
-       tolerances, model terms or slower edges still stopped at ff_cold
-       and tt (design notes, Second-order integration tried again), so the
-       start-up runs stay at first order and CI stays over 25 minutes.
-     - startup, bgstart, quiescent and hold at every corner in both modes
-       (the sign-off run named in the README) and at the ten crossings
-       (RASLO crossings document).
+     - The start-up, VIN ramp and hold testbenches integrate with first
+       order and the kit's default current tolerance (design notes, Fast
+       charge of the reference filter), and the quiescent current is read
+       from the running operating point. What keeps the iteration from
+       settling was not found: second order with other tolerances, model
+       terms or slower edges still stopped at ff_cold and tt (design
+       notes, Second-order integration tried again), and the stop does not
+       move with any term of the units' model (design notes, Where the
+       start-up stop sits). The start-up testbench runs at a charge
+       tolerance of 10 fC and trtol=3, read against the tight set at every
+       corner, and the start-up and hold testbenches run once more at
+       their tight sets wherever ngspice stops the timestep, as it did at
+       seven of forty runs at the crossings (design notes, Start-up
+       testbench in a third of the time).
+     - startup, bgstart and hold at every corner in both modes (the
+       sign-off run named in the README) and at the ten crossings in both
+       modes (RASLO crossings document).
    * - M7
      - The regulator never turned on at the crossing of sf transistors with
        bcs passives at 2.75 V and 85 C. The VREFF comparator's output only
