@@ -45,8 +45,9 @@ Then ``signoff sim benches/crossings.toml hold --corner ... --samples 0``
 ran the hold testbench in 1.2 V mode, and ``signoff sim
 benches/crossings.toml hold psrr loopgain loadstep bgstart --corner ...
 --samples 0 --at mode=1`` the others in 1.0 V mode, on a18f67e (only the
-model testbench differs from 1b6a25e). The start-up testbench was not run at
-the crossings in 1.0 V mode. With ``--at mode=1`` the run also judged the
+model testbench differs from 1b6a25e). The start-up testbench in 1.0 V mode,
+and the start-up, VIN ramp and hold testbenches at their cheaper tolerances,
+ran later (Start-up, VIN ramp and hold at the cheaper tolerances, below). With ``--at mode=1`` the run also judged the
 1.2 V rows on the 1.0 V runs, so it printed load_step_low (1.14 V) and the
 stretch row load_step_fast as missed there. Those limits are not the 1.0 V
 mode's, whose own rows load_step_low_1v0 and load_step_high_1v0 are met.
@@ -124,6 +125,48 @@ between 10 mA and 0.1 or 0 mA with 1 us edges. The VIN ramps are 10 us and
 1 ms long with EN high, and bgstart read the tap at 0.5984 to 0.6045 V after
 them. Every start-up, VIN ramp and load-step transient ran to its end at
 every crossing.
+
+Start-up, VIN ramp and hold at the cheaper tolerances
+-----------------------------------------------------
+
+The startup testbench now integrates at trtol=3 with a 10 fC charge
+tolerance and a 0.5 us step limit, and the bgstart and hold testbenches at
+10 fC, which cut the CI time (RASLO design notes, "Start-up testbench in a
+third of the time"). ``signoff sim benches/crossings.toml startup bgstart
+hold --corner ... --samples 0 -j 8`` ran all three at the ten crossings in
+both modes on 768c568, with the decks at those tolerances:
+
+- bgstart ran all twenty runs through. The VIN ramps rose to 1.2103 V at
+  most in 1.2 V mode and 1.0108 V in 1.0 V mode (fs_wcs_hot), and the tap
+  read 0.5984 to 0.6045 V.
+- hold stopped the timestep at fs_wcs_hot, 0.1 mA, and ran the other
+  nineteen runs through.
+- startup stopped the timestep in six of its twenty runs: ss_bcs_cold,
+  sf_wcs_cold and ff_wcs_cold in 1.2 V mode, and ff_wcs_cold, fs_bcs_cold
+  and sf_bcs_hot in 1.0 V mode. One of them, ff_wcs_cold in 1.0 V mode,
+  named node xdut.xen.enb rather than a unit of the core.
+
+The startup and hold testbenches then became command testbenches that run
+the deck once more at its tight set where ngspice stops the timestep
+(raslo.transient). On e602da7, ``signoff sim benches/crossings.toml hold
+--corner fs_wcs_hot --samples 0`` and ``signoff sim benches/crossings.toml
+startup --corner ... --samples 0`` at ss_bcs_cold and at the four other
+crossings with a stop ran every run to its end, the seven that had stopped
+at the tight set. Together with the fourteen runs of 768c568 that had run
+through, the start-up testbench has every row met at all ten crossings in
+both modes:
+
+======================  =================  =================
+Reading                 1.2 V mode         1.0 V mode
+======================  =================  =================
+Start-up to 1%, 10 mA   0.106 to 0.224 ms  0.106 to 0.224 ms
+Highest start output    1.2099 V           1.0338 V
+                        (ff_wcs_hot)       (ss_bcs_hot)
+Before the soft start   7.9 to 14.9 mV     7.1 to 14.0 mV
+======================  =================  =================
+
+The hold testbench at fs_wcs_hot read 6.0 mV at 0.1 mA at the tight set
+(12.0 mV at no load at its own tolerances).
 
 Failures and what became of them
 --------------------------------
