@@ -84,7 +84,7 @@ MOS with worst-case passives and bipolars) and ff_cold and ff_hot (2.75 V,
 -40 and 85 C, fast MOS with best-case passives and bipolars). VDDD is 1.2 V
 at tt, 1.08 V at the ss corners and 1.32 V at the ff corners. Typ is the tt
 value. Every figure comes from ``signoff run signoff/raslo.toml`` in the run
-of ``.ci/run`` on a clean clone of a18f67e, on the transistor netlist with
+of ``.ci/run`` on a clean clone of 73c23e3, on the transistor netlist with
 the bandgap core and the reference filter extracted from their layouts
 (source "transistors" below), except the filter pole, which comes from the
 drawn cell alone ("layout").
@@ -197,13 +197,13 @@ drawn cell alone ("layout").
      - no load, VIN and VDDD
      - 150.9 (ss_cold, 2.25 V)
      - 183.1
-     - 218.7 (ff_hot, 2.25 V)
+     - 218.8 (ff_hot, 2.25 V)
      - uA
      - quiescent, transistors
    * - Start-up time
      - EN high to within 1%, 10 mA
      - 0.129 (ff_hot)
-     - 0.153
+     - 0.154
      - 0.192 (ss_cold)
      - ms
      - startup, transistors
@@ -358,15 +358,15 @@ percentages of 1.000 V:
    * - Start-up time
      - EN high to within 1%, 10 and 0.1 mA
      - 0.129 (ff_hot)
-     - 0.153
-     - 0.191 (ss_cold)
+     - 0.154
+     - 0.192 (ss_cold)
      - ms
      - startup, transistors
    * - Highest output at start-up
      - every start case, 0 to 10 mA
      - 
-     - 1.0178
-     - 1.0280 (ss_hot)
+     - 1.0177
+     - 1.0279 (ss_hot)
      - V
      - startup, transistors
    * - Highest output on a VIN ramp
@@ -406,7 +406,7 @@ model's own rows are the two below.
 
 The table gives both sides at each corner, from the model testbench in
 ``signoff run signoff/raslo.toml`` (the run of ``.ci/run`` on a clean clone
-of a18f67e). The error is the worst of the 16 codes at 1 mA; the other figures
+of 73c23e3). The error is the worst of the 16 codes at 1 mA; the other figures
 are at code 8 and 10 mA, the noise integrated from 10 kHz to 1 MHz.
 
 ========================== ========= ========= ========= ========= =========
@@ -470,7 +470,7 @@ The VCO's current must change with edges of 1 us or slower. With such edges
 the output stays within 1.14 to 1.26 V (0.95 to 1.05 V in 1.0 V mode) at every
 corner for steps between 10 mA and 0.1 mA and between 10 mA and no load
 (loadstep testbench on transistors, in ``signoff run signoff/raslo.toml`` of
-the run of ``.ci/run`` on a clean clone of a18f67e, the source of the table
+the run of ``.ci/run`` on a clean clone of 73c23e3, the source of the table
 below).
 
 ============================== ============ ================ ================
@@ -528,10 +528,10 @@ released and VREFF rises, so every start is a soft start and VOUT follows
 VREFF without overshoot. As ON rises, a switch ties VREFF to the bandgap tap
 for 77 us (ff_hot) to 137 us (ss_cold), so the filter charges with the tap's
 time constant of about 9 us, and when the switch opens VREFF is within
-0.008% of the tap (ff_hot) and moves by 0.07 to 0.14 mV. VOUT is within 1% of its final
+0.009% of the tap (ff_hot) and moves by 0.07 to 0.14 mV. VOUT is within 1% of its final
 value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises at 10 mA, and
-0.129 to 0.191 ms in 1.0 V mode (startup testbench in the run of ``.ci/run``
-on a clean clone of a18f67e, the run of every figure in this section). From EN until
+0.129 to 0.192 ms in 1.0 V mode (startup testbench in the run of ``.ci/run``
+on a clean clone of 73c23e3, the run of every figure in this section). From EN until
 ON rises the pass device is held off and VOUT stays within 15.4 mV of 0 V
 (hold testbench, ff_hot, no load).
 
@@ -594,7 +594,7 @@ nothing on code 15). At 27 C it is 25 uV. The trim procedure carries the
 figures below. The 1.0 V code is not the 1.2 V code: a step moves the
 output by 0.40% in 1.2 V mode and 0.32% in 1.0 V mode. Over the 30
 mismatch samples of the trim testbench (tt, ``signoff run signoff/raslo.toml``
-in the run of ``.ci/run`` on a clean clone of a18f67e) its prediction was
+in the run of ``.ci/run`` on a clean clone of 73c23e3) its prediction was
 within 0.0458 mV of the simulated output at the chosen code in 1.2 V mode
 and within 0.3161 mV in 1.0 V mode. The 1.0 V prediction carries the mismatch
 of the shorted segment against the rest of the ladder, which the reading in
@@ -630,7 +630,7 @@ Decoupling
   analog rail. Its ripple is rejected by 44.4 dB or more at 100 kHz and
   31.6 dB or more at 1 MHz over the five corners in 1.2 V mode, and by
   50.7 dB and 38.0 dB or more in 1.0 V mode (psrr testbench, 10 mA, in the
-  run of ``.ci/run`` on a clean clone of a18f67e). The testbenches feed VIN
+  run of ``.ci/run`` on a clean clone of 73c23e3). The testbenches feed VIN
   through 0.5 Ohm.
 
 VDDD domain
@@ -663,7 +663,7 @@ with a reference model of the decoder, on the RTL and on the synthesised netlist
 kit's cell models. The reset test starts with EN low and TRIM unknown, then
 applies known inputs and fails on any unknown output. In ``signoff run signoff/raslo.toml`` both
 benches reported no failure in the run of ``.ci/run`` on a clean clone of
-a18f67e: 8192 checks on the RTL and 8192 on the netlist (logic_bench, 0
+73c23e3: 8192 checks on the RTL and 8192 on the netlist (logic_bench, 0
 failures), and 29 checks of the reset test on each, with no unknown output
 (logic_reset).
 

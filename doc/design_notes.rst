@@ -1049,8 +1049,10 @@ Where the start-up stop sits
   compares each branch current with its linear prediction, after the
   node-voltage test has passed. So the steps up to the stop do not depend
   on the units' model, and the unit is the first place where that test
-  catches a Newton iteration that does not settle. What keeps the
-  iteration from settling is still not found.
+  catches a Newton iteration that does not settle. At the crossings one
+  stop (ff_wcs_cold, 1.0 V mode, trtol=3) named the node xdut.xen.enb of
+  the enable logic instead. What keeps the iteration from settling is
+  still not found.
 
 Quiescent current from the running operating point
   The quiescent testbench ran a 0.8 ms transient from the VIN ramp to read

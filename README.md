@@ -68,7 +68,7 @@ and must stay 0 in a design.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of commit
-a18f67e (8 cores, empty HOME), at the corners of the specification: tt
+73c23e3 (8 cores, empty HOME), at the corners of the specification: tt
 (2.5 V, 27 C), ss_cold and ss_hot (2.25 V, -40 and 85 C, wcs passives and
 npn), ff_cold and ff_hot (2.75 V, -40 and 85 C, bcs). The Worst column gives
 the worst corner. Every figure is on transistors: the whole regulator with
@@ -86,8 +86,8 @@ every other block from its schematic with estimated wire loads.
 | Loop phase margin with no load (loopgain) | at least 45 deg | 90.6 deg | 89.4 deg, ff_hot |
 | Loop gain margin at 0, 0.1 and 10 mA (loopgain, own) | at least 6 dB | 11.5 dB | 10.9 dB, ff_cold at 0.1 mA |
 | Quiescent current at no load (quiescent) | at most 200 uA | 183.1 uA | tt only |
-| Quiescent current, every corner, 2.25 and 2.75 V (quiescent, own) | at most 250 uA | 182.8 uA | 218.7 uA, ff_hot at 2.25 V |
-| Start-up to within 1%, 10 mA (startup; own row startup_fast at most 0.5 ms) | at most 3 ms | 0.153 ms | 0.192 ms, ss_cold |
+| Quiescent current, every corner, 2.25 and 2.75 V (quiescent, own) | at most 250 uA | 182.8 uA | 218.8 uA, ff_hot at 2.25 V |
+| Start-up to within 1%, 10 mA (startup; own row startup_fast at most 0.5 ms) | at most 3 ms | 0.154 ms | 0.192 ms, ss_cold |
 | Output at code 8 under 10 mA (startup, function_typical and function_corners) | 1.194 to 1.206 V (tt), 1.164 to 1.236 V | 1.2013 V | 1.1964 V ff_cold, 1.2086 V ss_hot |
 | Highest output over every start case, 0, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot |
 | Largest output before the soft start, 0 and 0.1 mA (hold, own) | at most 50 mV | 10.2 mV | 15.4 mV, ff_hot, no load |
@@ -113,9 +113,9 @@ Rows of the 1.0 V mode, from the same run:
 | Phase margin at 0, 0.1 and 10 mA (phase_margin_1v0) | at least 45 deg | 90.5 deg | 88.9 deg, ff_hot, no load |
 | Gain margin at 0, 0.1 and 10 mA (gain_margin_1v0) | at least 6 dB | 10.0 dB | 9.36 dB, ff_cold at 0.1 mA |
 | Quiescent current (quiescent_1v0) | at most 200 uA | 178.8 uA | tt only |
-| Start-up to within 1%, 10 and 0.1 mA (startup_fast_1v0, startup_fast_light_1v0) | at most 0.5 ms | 0.153 ms | 0.191 ms, ss_cold |
+| Start-up to within 1%, 10 and 0.1 mA (startup_fast_1v0, startup_fast_light_1v0) | at most 0.5 ms | 0.154 ms | 0.192 ms, ss_cold |
 | Output at code 8 under 10 mA (function_typical_1v0, function_corners_1v0) | 0.995 to 1.005 V (tt), 0.97 to 1.03 V | 1.0017 V | 0.9975 V ff_cold, 1.0081 V ss_hot |
-| Highest output over every start case (startup_overshoot_1v0) | at most 1.05 V | 1.0178 V | 1.0280 V, ss_hot |
+| Highest output over every start case (startup_overshoot_1v0) | at most 1.05 V | 1.0177 V | 1.0279 V, ss_hot |
 | Highest output on VIN ramps (ramp_overshoot_1v0) | at most 1.05 V | 1.0028 V | 1.0113 V, ss_hot |
 | Bandgap tap after a slow supply ramp (bandgap_startup_1v0) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot |
 | Output after trim, 30 samples (trimmed_output_1v0) | 0.995 to 1.005 V | 0.9987 to 1.0016 V | tt only |
@@ -227,24 +227,28 @@ items.
 The 1.0 V mode (MODE pin, R_top short, level shifter, trim of both modes),
 the fast-charge path of the filter with its drawing, the mode-change and hold
 testbenches, the rows of the 1.0 V mode and the gain-margin rows are built.
-The run of `.ci/run` on a clean clone of a18f67e (8 cores, empty HOME) took
-2902 s (48 minutes) and exited 0. Its sign-off of each configuration,
+The run of `.ci/run` on a clean clone of 73c23e3 (8 cores, empty HOME) took
+1173 s (19.6 minutes) and exited 0. Its sign-off of each configuration,
 signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
-ended SIGNOFF PASS, with all 61 rows of the regulator met and its three
-planted faults caught. The open items in
+ended SIGNOFF PASS, with all 61 rows of the regulator met (976 s) and its
+three planted faults caught (148 s). The open items in
 `signoff/pending` are the slew path (1 ns load edges, a stretch row) and the
 model's modes (the Verilog-A model has no MODE pin yet).
 
-CI takes longer than the 25 minutes aimed at on 8 cores, and on 2 cores its
-18,400 s of simulation in that run would take longer than 120 minutes. About
-three quarters of that time (by the run folders' times in that run) is the start-up, VIN
-ramp, hold and quiescent transients, which integrate at first
-order because the kit's npn13G2 model stops the timestep at second order at
-some corners (RASLO design notes, "Second-order integration tried again").
-The crossings of the specification's ranges ran every testbench in 1.2 V
-mode and every testbench but the start-up one in 1.0 V mode, with every row
-met and every transient run to its end (RASLO crossings document). The
-start-up testbench was not run at the crossings in 1.0 V mode.
+The simulations of that run took about 7,700 s of CPU by the run folders'
+times; by that count CI would take about 65 minutes on 2 cores, which was
+not run. The start-up, VIN
+ramp and hold transients integrate at first order, because the kit's
+npn13G2 model stops the timestep at second order at some corners, and the
+start-up one at trtol=3 with a 10 fC charge tolerance, which reads within
+0.19 mV of the tight set (RASLO design notes, "Start-up testbench in a third
+of the time"). The start-up and hold testbenches run a deck once more at its
+tight set wherever ngspice stops the timestep; in that run no deck needed it.
+At the crossings of the specification's ranges, in both modes, every row
+that runs there is met and every transient ran to its end, seven of them at
+the tight set (RASLO crossings document). The quiescent testbench, now an
+operating point, was not run again at the crossings. What keeps ngspice's
+iteration from settling at those stops is not found.
 
 The design review of the plan and its fixes are in the RASLO design review,
 and every failure met while designing is in the RASLO design notes (both in
