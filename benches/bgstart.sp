@@ -18,7 +18,8 @@ Ren pinen en 1k
 * At 1e-3 the readings move by under 0.1 mV. The truncation error is held at trtol=1 and
 * every node has 1 TOhm to VSS, with the startup testbench's first-order integration and 1 pA.
 * ngspice's default charge tolerance of 10 fC (the sign-off's is 1 fC) read the same to 0.1 mV
-* at the five corners in both modes, in 0.56 of the CPU time.
+* at the five corners in both modes, in 0.56 of the CPU time (RASLO design notes, "Start-up
+* testbench in a third of the time").
 .option reltol=1e-3 trtol=1 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
 
 .control

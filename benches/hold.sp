@@ -18,7 +18,8 @@ Ren pinen en 1k
 * ngspice's default charge tolerance of 10 fC as in the startup testbench; with 10 fC the ten
 * runs read VOUT within 1 uV and ON within 0.05 us of the sign-off's 1 fC. 10 fC stopped the
 * timestep at one of the twenty runs at the crossings, so raslo.transient runs this deck once
-* more at 1 fC if ngspice stops the timestep.
+* more at 1 fC if ngspice stops the timestep (RASLO design notes, "Start-up testbench in a third
+* of the time").
 .option reltol=1e-3 abstol=1e-12 maxord=1 chgtol=1e-14
 * tight: .option chgtol=1e-15
 

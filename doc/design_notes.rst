@@ -986,8 +986,8 @@ Every operating point runs gmin stepping
 Start-up testbench in a third of the time
   The start-up testbench took 945 to 1153 s of CPU a run in the clean-clone
   run of a18f67e, ten runs of the 18,400 s of that CI. In a copy of its
-  first enable at 10 mA (tt, 0.41 ms) three quarters of the steps fall in
-  the microseconds after the VIN ramp, the EN edge, the READY edge, the
+  run folder at tt, cut to the first enable at 10 mA (0.41 ms), three
+  quarters of the steps fall in the microseconds after the VIN ramp, the EN edge, the READY edge, the
   rise of ON and the release of the switch, where the logic nodes of
   enable_shifter and of the decoder swing in 0.1 to 3 ns and every step
   moves them by 20 to 40 mV. Those steps are set by the truncation error
@@ -1036,8 +1036,9 @@ Start-up testbench in a third of the time
   deck once.
 
 Where the start-up stop sits
-  In a copy of the first enable at 10 mA, tt, 1.0 V mode, with trtol=7 and
-  10 fC, the run stops at 25.796 us as READY rises, "trouble with"
+  In a copy of the first enable at 10 mA, tt, 1.0 V mode, from the run
+  folder of the clean-clone run of a18f67e, with trtol=7 and 10 fC, the run
+  stops at 25.796 us as READY rises, "trouble with"
   xdut.xbgc.x85, one of the 64 units on vbe_b. The stop came at the same
   time, to the step, with each of these in a scratch copy of the kit's
   npn13G2 model (for the test only): no thermal node, the quasi-saturation
@@ -1050,7 +1051,7 @@ Where the start-up stop sits
   node-voltage test has passed. So the steps up to the stop do not depend
   on the units' model, and the unit is the first place where that test
   catches a Newton iteration that does not settle. At the crossings one
-  stop (ff_wcs_cold, 1.0 V mode, trtol=3) named the node xdut.xen.enb of
+  stop (ff_wcs_cold, 1.0 V mode, trtol=3, crossings run of 768c568) named the node xdut.xen.enb of
   the enable logic instead. What keeps the iteration from settling is
   still not found.
 
@@ -1060,8 +1061,8 @@ Quiescent current from the running operating point
   is now a command testbench (benches/quiescent.py) that solves the running
   operating point with the latch and its delay held to VIN, as the
   regulation testbench does, and refuses a source carrying over 10 nA or a
-  transient fallback. ``signoff sim signoff/raslo.toml quiescent`` read
-  every run within 0.05 uA of the transient of the clean-clone run of
+  transient fallback. ``signoff sim signoff/raslo.toml quiescent`` on the
+  tree of f058fa9 read every run within 0.05 uA of the transient of the clean-clone run of
   a18f67e (183.10 against 183.08 uA at tt, 218.77 against 218.75 uA at
   ff_hot and 2.25 V), in about 5 s a run. The start from zero is still
   run by the startup and bgstart testbenches.

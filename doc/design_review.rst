@@ -402,7 +402,7 @@ below.
      - Every start case is 0.4 ms with the fast charge, and the start-up,
        VIN ramp and quiescent transients were cut to what their readings
        need (9.3 ms of start-up transient became 4.4 ms). First order made
-       that 48 minutes; the start-up and VIN ramp testbenches then took
+       that 48 minutes (clean-clone run of a18f67e); the start-up and VIN ramp testbenches then took
        ngspice's default charge tolerance, the start-up one trtol=3 and a
        0.5 us step limit, the quiescent current came from the running
        operating point, and the model testbench runs its two transistor

@@ -30,9 +30,9 @@ class BenchError(RuntimeError):
     """A simulation that failed or printed nothing usable."""
 
 
-def values(text):
-    """{name: value} of the 'name = number' lines that ngspice printed. A garbled number is an error."""
-    found = {}
+def readings(text):
+    """[(name, value)] of the 'name = number' lines that ngspice printed, in order. A garbled number is an error."""
+    found = []
     for line in text.splitlines():
         match = VALUE.match(line)
         if not match:
@@ -43,8 +43,13 @@ def values(text):
             raise BenchError(f"unreadable value in line {line.strip()!r}") from None
         if not math.isfinite(number):
             raise BenchError(f"value {match[1]} is {number}")
-        found[match[1].lower()] = number
+        found.append((match[1], number))
     return found
+
+
+def values(text):
+    """{name: value} of the 'name = number' lines that ngspice printed, the last of each name."""
+    return {name.lower(): number for name, number in readings(text)}
 
 
 def wanted(found, *names):

@@ -23,9 +23,15 @@ STOP = re.compile(r"timestep too small", re.I)
 
 
 def body(path):
-    """The deck's lines without its title, its includes and its .end, which this runner writes itself."""
+    """The deck's title, and its other lines without .end, each include named from the deck's own folder."""
     lines = path.read_text().splitlines()
-    kept = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    kept = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = (path.parent / words[1].strip('"')).resolve()
+            line = f'.include "{included}"'
+        kept.append(line)
     while kept and kept[-1].strip().lower() in ("", ".end"):
         kept.pop()
     return lines[0], kept
@@ -42,23 +48,12 @@ def deck(setting, title, lines, extra):
     """The deck on the sign-off's header and cells, with the header's parameters last, as the sign-off does for a deck."""
     header = Path(setting["header"]).read_text().splitlines()
     parameters = [line for line in header if line.lower().startswith(".param")]
-    return [title, f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"',
-            f'.include "{bench.ROOT}/ip/raslo.sp"', f'.include "{bench.ROOT}/benches/vco_model.sp"',
-            f'.include "{bench.ROOT}/benches/frame.sp"', *lines, *extra, *parameters]
+    return [title, f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', *lines, *extra, *parameters]
 
 
 def figures(log):
     """Every 'name = number' line of the log, in order; a testbench may print a name more than once."""
-    out = []
-    for line in log.splitlines():
-        match = bench.VALUE.match(line)
-        if match:
-            try:
-                float(match[2])
-            except ValueError:
-                raise bench.BenchError(f"unreadable value in line {line.strip()!r}") from None
-            out.append(f"{match[1]} = {match[2]}")
-    return out
+    return [f"{name} = {number:.10g}" for name, number in bench.readings(log)]
 
 
 def run(path):

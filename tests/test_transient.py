@@ -7,11 +7,11 @@ from raslo import bench, transient
 CASES = Path(__file__).parent / "cases"
 
 
-def test_body_leaves_out_title_includes_and_end():
+def test_body_names_includes_from_the_deck_folder_and_leaves_out_end():
     title, lines = transient.body(CASES / "transient_deck.sp")
     assert title == "Test deck of the transient runner"
-    assert not any(line.lower().startswith((".include", ".end ")) or line.strip() == ".end" for line in lines)
-    assert lines[0] == ".param tmax=0.5u"
+    assert lines[:2] == [f'.include "{(CASES.parent / "ip" / "raslo.sp").resolve()}"',
+                         f'.include "{(CASES / "frame.sp").resolve()}"']
     assert lines[-1] == ".endc"
 
 
@@ -36,9 +36,10 @@ def test_tight_lines_and_header_parameters_come_after_the_deck():
 
 def test_figures_keep_every_printed_value_in_order():
     log = "Circuit: x\nvtap_v = 6.0e-01\nvout_peak_v = 1.2e+00 at= 1e-04\nNo. of Data Rows : 3\nvtap_v = 6.1e-01\n"
-    assert transient.figures(log) == ["vtap_v = 6.0e-01", "vout_peak_v = 1.2e+00", "vtap_v = 6.1e-01"]
+    assert transient.figures(log) == ["vtap_v = 0.6", "vout_peak_v = 1.2", "vtap_v = 0.61"]
 
 
-def test_a_garbled_figure_fails():
-    with pytest.raises(bench.BenchError):
-        transient.figures("vout_v = 1.2.3\n")
+def test_a_garbled_or_not_finite_figure_fails():
+    for log in ("vout_v = 1.2.3\n", "vout_v = nan\n"):
+        with pytest.raises(bench.BenchError):
+            transient.figures(log)

@@ -232,8 +232,9 @@ The run of `.ci/run` on a clean clone of 73c23e3 (8 cores, empty HOME) took
 signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
 ended SIGNOFF PASS, with all 61 rows of the regulator met (976 s) and its
 three planted faults caught (148 s). The open items in
-`signoff/pending` are the slew path (1 ns load edges, a stretch row) and the
-model's modes (the Verilog-A model has no MODE pin yet).
+`signoff/pending` are the slew path (1 ns load edges, a stretch row), the
+model's modes (the Verilog-A model has no MODE pin yet) and the npn13G2
+timestep stop, whose cause is not found.
 
 The simulations of that run took about 7,700 s of CPU by the run folders'
 times; by that count CI would take about 65 minutes on 2 cores, which was
