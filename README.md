@@ -227,18 +227,20 @@ items.
 The 1.0 V mode (MODE pin, R_top short, level shifter, trim of both modes),
 the fast-charge path of the filter with its drawing, the mode-change and hold
 testbenches, the rows of the 1.0 V mode and the gain-margin rows are built.
-The run of `.ci/run` on a clean clone of 73c23e3 (8 cores, empty HOME) took
-1173 s (19.6 minutes) and exited 0. Its sign-off of each configuration,
+The last run of `.ci/run` on a clean clone, of 990e6c5 (8 cores, empty
+HOME), took 1213 s (20.2 minutes) and exited 0; the one of 73c23e3, whose
+figures the tables above give, took 1173 s, and the two runs printed the same
+figures. In the run of 990e6c5 the sign-off of each configuration,
 signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
-ended SIGNOFF PASS, with all 61 rows of the regulator met (976 s) and its
-three planted faults caught (148 s). The open items in
+ended SIGNOFF PASS, with all 61 rows of the regulator met (1010 s) and its
+three planted faults caught (150 s). The open items in
 `signoff/pending` are the slew path (1 ns load edges, a stretch row), the
 model's modes (the Verilog-A model has no MODE pin yet) and the npn13G2
 timestep stop, whose cause is not found.
 
-The simulations of that run took about 7,700 s of CPU by the run folders'
-times; by that count CI would take about 65 minutes on 2 cores, which was
-not run. The start-up, VIN
+The simulations of that run took about 7,900 s of CPU by the run folders'
+times. A 2-core machine takes about three times as long as these 8 cores,
+about an hour, which was not run. The start-up, VIN
 ramp and hold transients integrate at first order, because the kit's
 npn13G2 model stops the timestep at second order at some corners, and the
 start-up one at trtol=3 with a 10 fC charge tolerance, which reads within
