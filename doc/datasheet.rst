@@ -215,7 +215,7 @@ drawn cell alone ("layout").
      - V
      - startup, transistors
    * - Output before the soft start
-     - EN high until ON rises, 0 and 0.1 mA
+     - VIN rising 5 us before EN, EN high until ON rises, 0 and 0.1 mA
      - 
      - 10.2
      - 15.4 (ff_hot)
@@ -532,8 +532,11 @@ time constant of about 9 us, and when the switch opens VREFF is within
 value 0.129 ms (ff_hot) to 0.192 ms (ss_cold) after EN rises at 10 mA, and
 0.129 to 0.192 ms in 1.0 V mode (startup testbench in the run of ``.ci/run``
 on a clean clone of 73c23e3, the run of every figure in this section). From EN until
-ON rises the pass device is held off and VOUT stays within 15.4 mV of 0 V
-(hold testbench, ff_hot, no load).
+ON rises the pass device is held off. With VIN already up when EN rises, the
+error amplifier's folding node falls from VIN through the compensation
+capacitor and pulls VOUT at no load below VSS, by more than the 50 mV of the
+hold row at tt, ss_cold and ff_cold. The hold testbench raises VIN 5 us
+before EN and reads within 15.4 mV (ff_hot, no load).
 
 .. image:: datasheet_startup.png
    :width: 70%

@@ -760,7 +760,9 @@ Output before the soft start
   at ff_hot (vout_before_start_v, startup at ff_hot). The switch is open
   while ON is low, so the fast-charge path plays no part in it. The cause
   was the error amplifier's tail, see "VOUT moved by +0.11 and -0.08 V
-  before the soft start" below, and the row hold_excursion now holds it.
+  before the soft start" below. The row hold_excursion now holds it with
+  VIN rising 5 us before EN, and fails at no load at tt, ss_cold and
+  ff_cold with VIN settled before EN.
 
 
 
@@ -810,12 +812,17 @@ VOUT moved by +0.11 and -0.08 V before the soft start
   tail gate now has its own filter of 2 MOhm of rhigh into about 9 pF of
   PMOS gate to VIN, twice the time constant of the sinks, so the sinks
   conduct first and fold_b rises with the cascode gate to its working point.
-  The largest excursion from EN until ON rises is now 15.5 mV (ff_hot, no
-  load) over the five corners at 0 and 0.1 mA, and 14.6 mV in 1.0 V mode
-  (the new hold testbench, ``signoff sim signoff/raslo.toml hold --corner
-  tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at mode=0,1``). The filter draws no current,
-  and its capacitor to VIN keeps the tail's gate-source voltage steady
-  against VIN ripple.
+  The filter draws no current, and its capacitor to VIN keeps the tail's
+  gate-source voltage steady against VIN ripple. With VIN rising 5 us
+  before EN, the largest excursion from EN until ON rises is now 15.5 mV
+  (ff_hot, no load) over the five corners at 0 and 0.1 mA, and 14.6 mV in
+  1.0 V mode (the new hold testbench, ``signoff sim signoff/raslo.toml
+  hold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at
+  mode=0,1``). With VIN settled before EN the fix does not hold. Away from
+  the hot corners, leakage then leaves fold_b at VIN while EN is low, and
+  the sinks still pull it down through Cc after EN, so VOUT at no load
+  falls below VSS by more than 50 mV (see "Output before the soft start"
+  above).
 
 Testbenches
 ~~~~~~~~~~~

@@ -459,3 +459,10 @@ below.
      - A gain stage four times as wide.
      - hold and startup at the crossings (``make crossings``, RASLO
        crossings document).
+   * - M8
+     - With VIN settled before EN, fold_b rests at VIN at tt, ss_cold and
+       ff_cold, and the sinks pull VOUT at no load over 50 mV below VSS
+       through Cc.
+     - minor
+     - No change, documented as failing.
+     - no testbench

@@ -90,7 +90,7 @@ every other block from its schematic with estimated wire loads.
 | Start-up to within 1%, 10 mA (startup; own row startup_fast at most 0.5 ms) | at most 3 ms | 0.154 ms | 0.192 ms, ss_cold |
 | Output at code 8 under 10 mA (startup, function_typical and function_corners) | 1.194 to 1.206 V (tt), 1.164 to 1.236 V | 1.2013 V | 1.1964 V ff_cold, 1.2086 V ss_hot |
 | Highest output over every start case, 0, 0.1 and 10 mA (startup) | at most 1.26 V | 1.2019 V | 1.2094 V, ss_hot |
-| Largest output before the soft start, 0 and 0.1 mA (hold, own) | at most 50 mV | 10.2 mV | 15.4 mV, ff_hot, no load |
+| Largest output before the soft start, VIN rising 5 us before EN, 0 and 0.1 mA (hold, own) | at most 50 mV | 10.2 mV | 15.4 mV, ff_hot, no load |
 | Highest output on 10 us and 1 ms VIN ramps with EN high (bgstart) | at most 1.26 V | 1.2019 V | 1.2105 V, ss_hot |
 | Bandgap tap after a slow supply ramp (bgstart) | 0.57 to 0.63 V | 0.6009 V | 0.5985 V ff_hot, 0.6045 V ss_hot |
 | Bandgap amplifier phase margin, switch open and closed (bgloop) | at least 45 deg | 72.9 and 73.2 deg | 67.3 deg, ss_cold, switch open |
@@ -101,6 +101,10 @@ every other block from its schematic with estimated wire loads.
 | 1 ns load steps, highest (loadstep, own stretch) | at most 1.5 V | 2.0169 V | 2.0375 V, ss_cold (unmet) |
 | Mode change with EN high at 0 and 10 mA, lowest and highest (modechange, own) | 0.95 to 1.26 V | 0.9984 and 1.2034 V | 0.9855 V ff_cold, 1.2103 V ss_hot |
 | Mode change, settled within 1% (modechange, own) | at most 100 us | 0.82 us | 1.22 us, ss_hot |
+
+With VIN settled before EN rises, the own row hold_excursion fails at no load
+at tt, ss_cold and ff_cold, where VOUT is pulled below VSS by more than 50 mV
+before the soft start.
 
 Rows of the 1.0 V mode, from the same run:
 
