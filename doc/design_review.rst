@@ -465,4 +465,4 @@ below.
        through Cc.
      - minor
      - No change, documented as failing.
-     - no testbench
+     - the open item hold_vin_settled

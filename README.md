@@ -104,7 +104,8 @@ every other block from its schematic with estimated wire loads.
 
 With VIN settled before EN rises, the own row hold_excursion fails at no load
 at tt, ss_cold and ff_cold, where VOUT is pulled below VSS by more than 50 mV
-before the soft start.
+before the soft start. No testbench of the project runs that case, so it
+stands in `signoff/pending` as hold_vin_settled.
 
 Rows of the 1.0 V mode, from the same run:
 
@@ -239,8 +240,9 @@ signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
 ended SIGNOFF PASS, with all 61 rows of the regulator met (1010 s) and its
 three planted faults caught (150 s). The open items in
 `signoff/pending` are the slew path (1 ns load edges, a stretch row), the
-model's modes (the Verilog-A model has no MODE pin yet) and the npn13G2
-timestep stop, whose cause is not found.
+model's modes (the Verilog-A model has no MODE pin yet), the npn13G2
+timestep stop, whose cause is not found, and the output before the soft
+start with VIN settled before EN.
 
 The simulations of that run took about 7,900 s of CPU by the run folders'
 times. A 2-core machine takes about three times as long as these 8 cores,
