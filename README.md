@@ -232,10 +232,20 @@ items.
 The 1.0 V mode (MODE pin, R_top short, level shifter, trim of both modes),
 the fast-charge path of the filter with its drawing, the mode-change and hold
 testbenches, the rows of the 1.0 V mode and the gain-margin rows are built.
-The last run of `.ci/run` on a clean clone, of 990e6c5 (8 cores, empty
-HOME), took 1213 s (20.2 minutes) and exited 0; the one of 73c23e3, whose
-figures the tables above give, took 1173 s, and the two runs printed the same
-figures. In the run of 990e6c5 the sign-off of each configuration,
+The run of `.ci/run` on a clean clone of 990e6c5 (8 cores, empty HOME) took
+1213 s (20.2 minutes) and exited 0. The one of 73c23e3, whose figures the
+tables above give, took 1173 s, and the two runs printed the same figures.
+The run on a clean clone of ee2f3a5, whose sources differ from 990e6c5 only
+in documents and the open items, exited 0 with every configuration at
+SIGNOFF PASS, and its noise, phase margin, start-up peak and stretch rows,
+the ones compared, read as the tables above. It took 1934 s (32.2 minutes),
+over the 25 minute target (regulator rows 1614 s, planted faults 236 s), on
+an 8-core machine that was slower per core. There `signoff sim
+signoff/raslo.toml startup --corner tt` alone took 1041 s of CPU for its two
+runs, where the design notes give 293 to 328 s a run with six to eight runs
+at a time. At that speed a 2-core machine would take about three times as
+long, about 97 minutes, which was not run.
+In the run of 990e6c5 the sign-off of each configuration,
 signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
 ended SIGNOFF PASS, with all 61 rows of the regulator met (1010 s) and its
 three planted faults caught (150 s). The open items in
@@ -244,8 +254,8 @@ model's modes (the Verilog-A model has no MODE pin yet), the npn13G2
 timestep stop, whose cause is not found, and the output before the soft
 start with VIN settled before EN.
 
-The simulations of that run took about 7,900 s of CPU by the run folders'
-times. A 2-core machine takes about three times as long as these 8 cores,
+The simulations of the run of 990e6c5 took about 7,900 s of CPU by the run
+folders' times. A 2-core machine as fast takes about three times as long,
 about an hour, which was not run. The start-up, VIN
 ramp and hold transients integrate at first order, because the kit's
 npn13G2 model stops the timestep at second order at some corners, and the
