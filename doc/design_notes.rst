@@ -255,12 +255,18 @@ The kit's deck passes some wide-metal gaps
   in the transparent form (a KLayout deck of our own, run outside the
   project). Our own rows are what catch such gaps on the drawn cells.
 
-The kit's npn13G2 cell breaks M1.e as worded
-  Its 0.7 um emitter strap lies 0.2 um from its Metal1 ring over 1.555 um,
-  which gives 144 markers in the bandgap core, all inside the bipolar device
-  marker. We cannot change the kit's device, and the kit's deck passes it,
-  so the script counts those gaps apart (wide_metal_in_devices) and a
-  stretch row prints them.
+Our collector-to-base straps broke M1.e beside the npn13G2 emitter
+  The Metal1 strap of ours that ties each unit's collector pad to its base
+  pad lay 0.2 um from the PCell's 0.7 um emitter strap over 1.555 um, 144
+  gaps under the 0.22 um of M1.e in the 72 biased units (the dummies' bar
+  from emitter to base cuts the run below 1.0 um). The rule script counted
+  every gap inside the bipolar device marker apart, our own shapes with the
+  kit's, so no gating row saw them. A lone npn13G2 from the kit's PCell,
+  drawn in a scratch layout and run through the script, has no such gap.
+  The straps now start 0.25 um from the emitter strap, and the script
+  counts a gap apart only where the kit's device cells make it alone: 0
+  gaps of either kind (``signoff sim signoff/bandgap_core.toml
+  bandgap_core_rules``, one layout for every corner).
 
 Testbenches
 -----------

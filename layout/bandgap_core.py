@@ -13,6 +13,9 @@ RING = (-3.15, -3.13, 3.15, 3.58)
 TRACK = 1.8
 TIE = 0.78
 TIE_GAP = 0.6
+# The PCell's emitter strap is 0.7 um wide and 1.555 um long, so a strap of ours beside it
+# needs 0.22 um (M1.e); the collector-to-base straps start 0.25 um from its edge at 0.35 um.
+STRAP_IN = 0.6
 
 # resistor bank, left to right: name, segments, segment length in um
 RESISTORS = [
@@ -50,7 +53,7 @@ def draw_unit(cell, npn, x, y, kind):
 
     # collector to base, on both sides of the emitter
     for side in (-1, 1):
-        box(cell, "Metal1", x + side * 0.55, y - 1.26, x + side * 0.925, y + 1.25)
+        box(cell, "Metal1", x + side * STRAP_IN, y - 1.26, x + side * 0.925, y + 1.25)
 
     if kind == "dummy":
         box(cell, "Metal1", x - 0.925, y - 0.2, x + 0.925, y + 0.2)

@@ -115,35 +115,64 @@ def lu_b_violations(layout, cell):
     return (nplus - reach).merged().count()
 
 
+def device_cells(layout, cell):
+    """Indexes of the cells below `cell` that draw the kit's bipolar device marker themselves."""
+    index = layout.find_layer(*BIPOLAR)
+    if index is None:
+        return []
+    return [child for child in cell.called_cells()
+            if not layout.cell(child).shapes(index).is_empty()]
+
+
+def device_region(layout, cell, spec, devices):
+    """The shapes on `spec` that the cells `devices` draw, wherever they are placed in `cell`."""
+    index = layout.find_layer(*spec)
+    if index is None or not devices:
+        return db.Region()
+    shapes = cell.begin_shapes_rec(index)
+    shapes.unselect_all_cells()
+    shapes.select_cells(devices)
+    return db.Region(shapes).merged()
+
+
+def gaps(checked, metal, width, run, space, layout):
+    """Marker polygons of the gaps in `metal` narrower than `space` beside parts of `checked` wider
+    than `width`."""
+    # An opening by half the width keeps only what is wider than the width.
+    half = to_dbu(layout, width / 2)
+    wide = checked.sized(-half).sized(half) & checked
+    if wide.is_empty():
+        return db.Region()
+
+    # No shielding, because the wide part's own line would shield every gap beside it.
+    pairs = wide.separation_check(
+        metal, to_dbu(layout, space), False, db.Metrics.Projection, None,
+        to_dbu(layout, run) + 1, None, False)
+    return pairs.polygons().merged()
+
+
 def wide_metal_violations(layout, cell):
     """Gaps next to a wide line that are narrower than its rule over a long enough run, by rule.
 
-    Gaps wholly inside the kit's bipolar device marker are counted apart: the npn13G2 cell's own
-    emitter strap sits 0.2 um from its ring, and that layout is the kit's, not ours.
+    A gap is counted apart only when the same gap is found among the shapes of the kit's bipolar
+    device cells alone, so both of its sides are the kit's drawing. A gap with one side of ours
+    counts, wherever it lies.
     """
-    devices = region(layout, cell, BIPOLAR)
+    devices = device_cells(layout, cell)
     counts = {}
     in_devices = 0
     for rule, name, width, run, space in WIDE_METAL_RULES:
         metal = region(layout, cell, METAL[name])
+        kit = device_region(layout, cell, METAL[name], devices)
         if name == "TopMetal2":
-            metal_checked = metal - region(layout, cell, INDUCTOR)
+            inductor = region(layout, cell, INDUCTOR)
+            metal_checked, kit_checked = metal - inductor, kit - inductor
         else:
-            metal_checked = metal
+            metal_checked, kit_checked = metal, kit
 
-        # An opening by half the width keeps only what is wider than the width.
-        half = to_dbu(layout, width / 2)
-        wide = metal_checked.sized(-half).sized(half) & metal_checked
-        if wide.is_empty():
-            counts[f"{rule} {name}"] = 0
-            continue
-
-        # No shielding, because the wide part's own line would shield every gap beside it.
-        pairs = wide.separation_check(
-            metal, to_dbu(layout, space), False, db.Metrics.Projection, None,
-            to_dbu(layout, run) + 1, None, False)
-        markers = pairs.polygons().merged()
-        inside = markers.inside(devices) if not devices.is_empty() else db.Region()
+        markers = gaps(metal_checked, metal, width, run, space, layout)
+        kit_markers = gaps(kit_checked, kit, width, run, space, layout)
+        inside = markers.inside(kit_markers) if not kit_markers.is_empty() else db.Region()
         in_devices += inside.count()
         counts[f"{rule} {name}"] = markers.count() - inside.count()
     return counts, in_devices

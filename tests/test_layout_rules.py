@@ -158,11 +158,50 @@ def test_rules_stay_on_their_layer(tmp_path):
     assert figures(metal3)["wide_metal_violations"] == 0
 
 
-def test_gap_inside_a_bipolar_device_is_counted_apart(tmp_path):
-    shapes = lines(METAL1, 0.7, 0.2, 1.5) + [(BIPOLAR, -1, -1, 2.4, 2.5)]
-    values = figures(write(tmp_path / "npn.gds", shapes))
+def write_with_device(path, device_shapes, own_shapes):
+    """A GDS whose top cell draws `own_shapes` and places a cell DEVICE that draws `device_shapes`,
+    each a (layer, x1, y1, x2, y2) box in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    device = layout.create_cell("DEVICE")
+    for cell, shapes in ((device, device_shapes), (top, own_shapes)):
+        for spec, x1, y1, x2, y2 in shapes:
+            cell.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(10.0, 0.0)))
+    layout.write(str(path))
+    return path
+
+
+def test_gap_between_the_shapes_of_a_device_cell_is_counted_apart(tmp_path):
+    device = lines(METAL1, 0.7, 0.2, 1.5) + [(BIPOLAR, -1, -1, 2.4, 2.5)]
+    values = figures(write_with_device(tmp_path / "npn.gds", device, []))
     assert values["wide_metal_violations"] == 0
     assert values["wide_metal_in_devices"] == 1
+
+
+def test_own_line_beside_a_device_cell_counts(tmp_path):
+    # a 0.7 um strap in the device cell and a line of ours 0.2 um beside it, inside its marker
+    device = [(METAL1, 0, 0, 0.7, 1.5), (BIPOLAR, -1, -1, 2.4, 2.5)]
+    own = [(METAL1, 10.9, 0, 11.275, 1.5)]
+    values = figures(write_with_device(tmp_path / "npn.gds", device, own))
+    assert values["wide_metal_violations"] == 1
+    assert values["wide_metal_in_devices"] == 0
+
+
+def test_own_line_just_clear_of_a_device_cell(tmp_path):
+    device = [(METAL1, 0, 0, 0.7, 1.5), (BIPOLAR, -1, -1, 2.4, 2.5)]
+    own = [(METAL1, 10.92, 0, 11.275, 1.5)]
+    values = figures(write_with_device(tmp_path / "npn.gds", device, own))
+    assert values["wide_metal_violations"] == 0
+    assert values["wide_metal_in_devices"] == 0
+
+
+def test_gap_under_a_marker_of_our_own_counts(tmp_path):
+    shapes = lines(METAL1, 0.7, 0.2, 1.5) + [(BIPOLAR, -1, -1, 2.4, 2.5)]
+    values = figures(write(tmp_path / "npn.gds", shapes))
+    assert values["wide_metal_violations"] == 1
+    assert values["wide_metal_in_devices"] == 0
 
 
 def test_gap_leaving_a_bipolar_device_counts(tmp_path):

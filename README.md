@@ -148,11 +148,11 @@ each with a small-side unit in the middle, inside a ring of 40 dummies and
 substrate ties (`doc/bandgap_core_layout.png`). The filter's MIM plates
 cover the hv NMOS rows, with the rhigh segments below them
 (`doc/ref_filter_layout.png`). Our own rule script
-(`scripts/layout_rules.py`) also counts 144 gaps under M1.e as worded inside
-the kit's own npn13G2 cells. We cannot change that device and the kit's deck
-passes it, so a stretch row prints the count and gates nothing. The planted
-layout fault, a filter resistor joint left out of the drawing, is caught by
-LVS of the reference filter.
+(`scripts/layout_rules.py`) counts every gap beside wide metal that a shape
+of ours makes, and counts apart only a gap that the kit's npn13G2 cells make
+alone, which we cannot change. A stretch row prints that second count and
+gates nothing. The planted layout fault, a filter resistor joint left out of
+the drawing, is caught by LVS of the reference filter.
 
 ## Production trim
 
