@@ -180,20 +180,13 @@ def test_gap_between_the_shapes_of_a_device_cell_is_counted_apart(tmp_path):
     assert values["wide_metal_in_devices"] == 1
 
 
-def test_own_line_beside_a_device_cell_counts(tmp_path):
-    # a 0.7 um strap in the device cell and a line of ours 0.2 um beside it, inside its marker
+@pytest.mark.parametrize("gap, expected", [(0.2, 1), (0.22, 0)])
+def test_own_line_beside_a_device_cell_counts(tmp_path, gap, expected):
+    # a 0.7 um strap in the device cell and a 0.355 um line of ours `gap` beside it, inside its marker
     device = [(METAL1, 0, 0, 0.7, 1.5), (BIPOLAR, -1, -1, 2.4, 2.5)]
-    own = [(METAL1, 10.9, 0, 11.275, 1.5)]
+    own = [(METAL1, 10.7 + gap, 0, 11.055 + gap, 1.5)]
     values = figures(write_with_device(tmp_path / "npn.gds", device, own))
-    assert values["wide_metal_violations"] == 1
-    assert values["wide_metal_in_devices"] == 0
-
-
-def test_own_line_just_clear_of_a_device_cell(tmp_path):
-    device = [(METAL1, 0, 0, 0.7, 1.5), (BIPOLAR, -1, -1, 2.4, 2.5)]
-    own = [(METAL1, 10.92, 0, 11.275, 1.5)]
-    values = figures(write_with_device(tmp_path / "npn.gds", device, own))
-    assert values["wide_metal_violations"] == 0
+    assert values["wide_metal_violations"] == expected
     assert values["wide_metal_in_devices"] == 0
 
 
