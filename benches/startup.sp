@@ -46,13 +46,16 @@ Ren pinen en 1k
 * "Second-order integration tried again"). The truncation error is set by trtol=3 and
 * ngspice's default charge tolerance of 10 fC, with a 0.5 us step limit. At the five corners
 * in both modes this set read every peak within 0.19 mV and every start-up time within 0.7 us
-* of the tight set below, in about 0.3 of the CPU time, but it stopped the timestep at six of
-* the twenty runs at the crossings of the specification's ranges. raslo.transient runs this
-* deck, and runs it once more with the tight lines if ngspice stops the timestep (design notes,
-* "Start-up testbench in a third of the time").
+* of the tight set below, in about 0.3 of the CPU time, but it stops the timestep in some runs
+* (design notes, "Start-up testbench in a third of the time"). raslo.transient runs this deck,
+* and if ngspice stops the timestep, runs it once more with the second lines (trtol=2, within
+* 0.12 mV of the tight set in about 0.4 of its CPU time), and on a stop there too with the tight
+* lines, which with the run before them outlasted the sign-off's 30 minute time-out on a slower
+* machine (design notes, "The start-up stop moved with the bandgap core's straps").
 .option reltol=1e-3 trtol=3 rshunt=1e12 abstol=1e-12 maxord=1 chgtol=1e-14
 .param tmax=0.5u
 .csparam tmax={tmax}
+* second: .option trtol=2
 * tight: .option trtol=1 chgtol=1e-15
 * tight: .param tmax=0.25u
 

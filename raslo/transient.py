@@ -1,4 +1,4 @@
-"""Runs a transient testbench deck at its own tolerances, and once more at its tight set if ngspice stops the timestep.
+"""Runs a transient testbench deck at its own tolerances, and again at its marked sets if ngspice stops the timestep.
 
     PYTHONPATH=. python3 -m raslo.transient benches/startup.sp
 
@@ -6,10 +6,11 @@ The npn13G2 units of the extracted bandgap core stop the timestep now and then (
 small"), at a point that moves with every tolerance (RASLO design notes, "Where the start-up stop
 sits"). A deck runs first at the tolerances of its own .option lines, which are the cheaper ones.
 If ngspice stops its timestep there, the deck runs once more with the lines that it marks
-"* tight: ", which are appended after the deck and so override its options and parameters. Any
-other failure, or a stop at the tight set too, is a failed run. The figures of the run that
-reached its end are printed, in the order ngspice printed them, and tight_set says which run it
-was (0 for the deck's own tolerances, 1 for the tight set).
+"* second: ", if it marks any, and then, on a stop there too, with the lines that it marks
+"* tight: ". The marked lines are appended after the deck and so override its options and
+parameters. Any other failure, or a stop at the tight set too, is a failed run. The figures of the
+run that reached its end are printed, in the order ngspice printed them, and second_set and
+tight_set say which run it was (both 0 for the deck's own tolerances).
 """
 
 import re
@@ -19,6 +20,7 @@ from pathlib import Path
 from raslo import bench
 
 TIGHT = "* tight: "
+SECOND = "* second: "
 STOP = re.compile(r"timestep too small", re.I)
 
 
@@ -37,11 +39,25 @@ def body(path):
     return lines[0], kept
 
 
+def marked_lines(lines, mark):
+    return [line[len(mark):] for line in lines if line.startswith(mark)]
+
+
 def tight_lines(lines):
-    found = [line[len(TIGHT):] for line in lines if line.startswith(TIGHT)]
+    found = marked_lines(lines, TIGHT)
     if not found:
         raise bench.BenchError(f"the deck marks no '{TIGHT.strip()}' lines")
     return found
+
+
+def tolerance_sets(name, lines):
+    """(set, run name, lines appended to the deck) in the order they are tried."""
+    sets = [("own", name, [])]
+    second = marked_lines(lines, SECOND)
+    if second:
+        sets.append(("second", f"{name}_second", second))
+    sets.append(("tight", f"{name}_tight", tight_lines(lines)))
+    return sets
 
 
 def deck(setting, title, lines, extra):
@@ -59,21 +75,22 @@ def figures(log):
 def run(path):
     setting = bench.environment()
     title, lines = body(path)
-    tight = tight_lines(lines)
     name = path.stem
-    try:
-        log = bench.run(deck(setting, title, lines, []), setting["dir"], name)
-        used = 0
-    except bench.BenchError:
-        first = Path(setting["dir"]) / f"{name}.log"
-        if not (first.exists() and STOP.search(first.read_text())):
-            raise
-        print(f"{name}: ngspice stopped the timestep at the deck's own tolerances, running the tight set", file=sys.stderr)
-        log = bench.run(deck(setting, title, lines, tight), setting["dir"], f"{name}_tight")
-        used = 1
+    sets = tolerance_sets(name, lines)
+    for index, (used, run_name, extra) in enumerate(sets):
+        try:
+            log = bench.run(deck(setting, title, lines, extra), setting["dir"], run_name)
+            break
+        except bench.BenchError:
+            ran = Path(setting["dir"]) / f"{run_name}.log"
+            if index == len(sets) - 1 or not (ran.exists() and STOP.search(ran.read_text())):
+                raise
+            print(f"{name}: ngspice stopped the timestep at the {used} set, running the {sets[index + 1][0]} set",
+                  file=sys.stderr)
     for line in figures(log):
         print(line)
-    print(f"tight_set = {used}")
+    print(f"second_set = {int(used == 'second')}")
+    print(f"tight_set = {int(used == 'tight')}")
 
 
 def main():
