@@ -1074,18 +1074,22 @@ The start-up stop moved with the bandgap core's straps
   in the clean-clone run of b157809 (8 cores, slower per core) the start-up
   testbench stopped the timestep at its own set at ss_cold, ff_cold and
   ff_cold in 1.0 V mode, in the unit xdut.xbgc.x85 as before, where the
-  run of 73c23e3 ran all ten runs through. The tight set took 28 minutes
-  at ff_cold in 1.0 V mode and had not ended at the other two when the
-  sign-off's 30 minute time-out stopped the command, so the regulator's
-  spec check ended in error and the run exited 2 after 3781 s. Copies of
-  those three run folders with trtol=2 appended (10 fC, 0.5 us) ran
-  through in 12 to 13 minutes each, six runs at a time, and at ff_cold in
-  1.0 V mode read the peak within 0.09 mV, the start-up time within
+  run of 73c23e3 ran all ten runs through. The tight set ran 28 minutes at
+  ff_cold in 1.0 V mode, ending as the sign-off's 30 minute time-out
+  stopped the command, and had not ended at the other two, so the
+  regulator's spec check ended in error and the run exited 2 after 3781 s.
+  Copies of those three run folders with trtol=2 appended (10 fC, 0.5 us)
+  ran through in 12 to 13 minutes each, six runs at a time, and at ff_cold
+  in 1.0 V mode read the peak within 0.09 mV, the start-up time within
   0.17 us and the output before the soft start within 0.05 mV of the
   tight set. The deck now marks trtol=2 as a second set, which
   raslo.transient tries before the tight set; second_set and tight_set
-  tell which set gave the figures. What keeps the iteration from settling
-  is still not found.
+  tell which set gave the figures. In the clean-clone run of 2b2b505 the
+  three runs took their figures from the second set, and every worst
+  figure of the start-up rows read as in the run of 73c23e3 to the digits
+  quoted. The hold testbench stopped at its own set at ff_cold at no load,
+  in that run and in the one of b157809, and ran through at its tight set.
+  What keeps the iteration from settling is still not found.
 
 Quiescent current from the running operating point
   The quiescent testbench ran a 0.8 ms transient from the VIN ramp to read

@@ -245,6 +245,15 @@ signoff/raslo.toml startup --corner tt` alone took 1041 s of CPU for its two
 runs, where the design notes give 293 to 328 s a run with six to eight runs
 at a time. At that speed a 2-core machine would take about three times as
 long, about 97 minutes, which was not run.
+The run on a clean clone of 2b2b505, after the bandgap core's
+collector-to-base straps moved to 0.25 um from the npn emitter strap (M1.e),
+exited 0 in 2372 s (39.5 minutes) on that slower machine, with every
+configuration at SIGNOFF PASS (regulator rows 61 of 61 in 2032 s, planted
+faults 3 of 3 in 248 s, 346 unit tests), and every worst figure of the
+tables above read the same to the digits quoted. Its run folders add up to
+about 14,800 s, so a 2-core machine that slow would take about 145 minutes,
+over the 120 minute limit; one as fast as the machine of the earlier runs,
+about 90 minutes. Neither was run.
 In the run of 990e6c5 the sign-off of each configuration,
 signoff/bandgap_core.toml, signoff/ref_filter.toml and signoff/raslo.toml,
 ended SIGNOFF PASS, with all 61 rows of the regulator met (1010 s) and its
@@ -261,8 +270,12 @@ ramp and hold transients integrate at first order, because the kit's
 npn13G2 model stops the timestep at second order at some corners, and the
 start-up one at trtol=3 with a 10 fC charge tolerance, which reads within
 0.19 mV of the tight set (RASLO design notes, "Start-up testbench in a third
-of the time"). The start-up and hold testbenches run a deck once more at its
-tight set wherever ngspice stops the timestep; in that run no deck needed it.
+of the time"). Wherever ngspice stops the timestep, the start-up testbench
+runs a deck once more at a second set (trtol=2) and then at its tight set,
+and the hold testbench at its tight set. In that run no deck needed it; in
+the run of 2b2b505 the start-up runs at ss_cold, ff_cold and ff_cold in
+1.0 V mode took their figures from the second set, and the hold run at
+ff_cold at no load from the tight set.
 At the crossings of the specification's ranges, in both modes, every row
 that runs there is met and every transient ran to its end, seven of them at
 the tight set (RASLO crossings document). The quiescent testbench, now an
