@@ -259,12 +259,13 @@ Our collector-to-base straps broke M1.e beside the npn13G2 emitter
   The Metal1 strap of ours that ties each unit's collector pad to its base
   pad lay 0.2 um from the PCell's 0.7 um emitter strap over 1.555 um, 144
   gaps under the 0.22 um of M1.e in the 72 biased units (the dummies' bar
-  from emitter to base cuts the run below 1.0 um). The rule script counted
+  from emitter to base cuts the run below 1.0 um; the script of 8c5991b on
+  the drawing of 77c42fc). The rule script counted
   every gap inside the bipolar device marker apart, our own shapes with the
   kit's, so no gating row saw them. A lone npn13G2 from the kit's PCell,
   drawn in a scratch layout and run through the script, has no such gap.
   The straps now start 0.25 um from the emitter strap, and the script
-  counts a gap apart only where the kit's device cells make it alone: 0
+  counts a gap apart only where the kit's bipolar cells make it alone: 0
   gaps of either kind (``signoff sim signoff/bandgap_core.toml
   bandgap_core_rules``, one layout for every corner).
 
@@ -1070,7 +1071,8 @@ Where the start-up stop sits
 
 The start-up stop moved with the bandgap core's straps
   With the collector-to-base straps 0.25 um from the emitter strap, the
-  extracted capacitance from vbe_b to VSS fell from 127.8 to 118.5 fF, and
+  extracted capacitance from vbe_b to VSS fell from 127.8 to 118.5 fF
+  (``make layout`` on 77c42fc and on 8c5991b), and
   in the clean-clone run of b157809 (8 cores, slower per core) the start-up
   testbench stopped the timestep at its own set at ss_cold, ff_cold and
   ff_cold in 1.0 V mode, in the unit xdut.xbgc.x85 as before, where the

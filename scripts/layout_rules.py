@@ -16,6 +16,9 @@ NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 INDUCTOR = (27, 0)
 BIPOLAR = (26, 0)
+
+# The kit's bipolar PCells; a placed variant is named NAME or NAME$N in the GDS.
+KIT_BIPOLARS = ("npn13G2", "npn13G2L", "npn13G2V", "pnpMPA")
 METAL = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -116,12 +119,16 @@ def lu_b_violations(layout, cell):
 
 
 def device_cells(layout, cell):
-    """Indexes of the cells below `cell` that draw the kit's bipolar device marker themselves."""
+    """Indexes of the kit's bipolar cells below `cell` that draw the bipolar device marker themselves.
+
+    A cell of another name gets no exemption, whatever it draws.
+    """
     index = layout.find_layer(*BIPOLAR)
     if index is None:
         return []
     return [child for child in cell.called_cells()
-            if not layout.cell(child).shapes(index).is_empty()]
+            if layout.cell(child).name.split("$")[0] in KIT_BIPOLARS
+            and not layout.cell(child).shapes(index).is_empty()]
 
 
 def device_region(layout, cell, spec, devices):

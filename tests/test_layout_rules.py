@@ -158,13 +158,13 @@ def test_rules_stay_on_their_layer(tmp_path):
     assert figures(metal3)["wide_metal_violations"] == 0
 
 
-def write_with_device(path, device_shapes, own_shapes):
-    """A GDS whose top cell draws `own_shapes` and places a cell DEVICE that draws `device_shapes`,
-    each a (layer, x1, y1, x2, y2) box in um."""
+def write_with_device(path, device_shapes, own_shapes, device_name="npn13G2$1"):
+    """A GDS whose top cell draws `own_shapes` and places a cell `device_name` that draws
+    `device_shapes`, each a (layer, x1, y1, x2, y2) box in um."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
-    device = layout.create_cell("DEVICE")
+    device = layout.create_cell(device_name)
     for cell, shapes in ((device, device_shapes), (top, own_shapes)):
         for spec, x1, y1, x2, y2 in shapes:
             cell.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
@@ -178,6 +178,13 @@ def test_gap_between_the_shapes_of_a_device_cell_is_counted_apart(tmp_path):
     values = figures(write_with_device(tmp_path / "npn.gds", device, []))
     assert values["wide_metal_violations"] == 0
     assert values["wide_metal_in_devices"] == 1
+
+
+def test_gap_in_a_cell_of_ours_that_draws_the_marker_counts(tmp_path):
+    device = lines(METAL1, 0.7, 0.2, 1.5) + [(BIPOLAR, -1, -1, 2.4, 2.5)]
+    values = figures(write_with_device(tmp_path / "npn.gds", device, [], device_name="unit"))
+    assert values["wide_metal_violations"] == 1
+    assert values["wide_metal_in_devices"] == 0
 
 
 @pytest.mark.parametrize("gap, expected", [(0.2, 1), (0.22, 0)])

@@ -260,8 +260,9 @@ ended SIGNOFF PASS, with all 61 rows of the regulator met (1010 s) and its
 three planted faults caught (150 s). The open items in
 `signoff/pending` are the slew path (1 ns load edges, a stretch row), the
 model's modes (the Verilog-A model has no MODE pin yet), the npn13G2
-timestep stop, whose cause is not found, and the output before the soft
-start with VIN settled before EN.
+timestep stop, whose cause is not found, the output before the soft start
+with VIN settled before EN, and the time of `.ci/run`, over its 25 minute
+target.
 
 The simulations of the run of 990e6c5 took about 7,900 s of CPU by the run
 folders' times. A 2-core machine as fast takes about three times as long,
